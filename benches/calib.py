@@ -1,0 +1,283 @@
+"""calib bench: test-mode trim and DC conversions of the whole converter on transistors."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+from elements import NAMES, SIDES, gates, logic_outputs, plates, trim_enables  # noqa: E402
+from gen_adc_core import WIRES  # noqa: E402
+
+CYCLE_NS = 125.0
+MEAS_CYCLE = 240
+CONVERSIONS = 8
+INPUTS = [0.0, 0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]   # the first conversion settles the array
+INPUT_CM = 0.6
+SOURCE_OHMS = 500
+IBIAS_AMPS = 10e-6
+STEP_SLOT_NS = 40.0
+# A small step keeps the top plates near VCMT, where the test mode and every decision take place; a full
+# VREF step moves TOPP by 0.47 V and reads the comparator's input capacitance far from its working point.
+STEP_VOLTS = 0.1
+SAMPLE_TO_CODE_CYCLES = 10.5   # sampling instant (falling edge of cycle 2) to the code record
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vref": float(os.environ["SIGNOFF_VREF"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"not run by signoff: {missing} is unset") from None
+
+
+def run_ngspice(deck_path, log_path, timeout_s):
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = pathlib.Path(log_path).read_text(errors="replace")
+    fatal = re.search(r"(?im)^.*(error|fatal|singular|timestep too small|aborted).*$", text)
+    if result.returncode != 0 or (fatal and "no error" not in fatal.group(0).lower()):
+        where = fatal.group(0) if fatal else f"exit {result.returncode}"
+        raise BenchError(f"{deck_path.name} failed: {where.strip()}")
+    return text
+
+
+def wire_lines():
+    return "\n".join(f"cw_{name} {node} 0 {value}" for name, node, value in WIRES)
+
+
+# Charge-sharing reference
+
+def charge_sharing_deck(env):
+    """The array with its top-plate loads; each bottom plate is stepped from a source in turn."""
+    vref, vdd = env["vref"], env["vdd"]
+    lines = [
+        "* ciel-probe calib: element weights from DC charge sharing",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        ".options reltol=1e-6 vntol=1e-9",
+        f"vdd VDD 0 {vdd}",
+        f"vref VREF 0 {vref}",
+        f"ibias IBIAS 0 {IBIAS_AMPS}",
+        f"vinp VINP 0 {INPUT_CM}",
+        f"vinn VINN 0 {INPUT_CM}",
+        f"vtps TPS 0 PWL(0 {vdd} 200n {vdd} 201n 0)",
+        "vsmp SMP 0 0",
+        "vclk CMPCLK 0 0",
+    ]
+    lines += [f"v{name.lower()} {name} 0 0" for name in trim_enables("P") + trim_enables("N")]
+    order = [(side, name) for side in SIDES for name in NAMES]
+    measures = []
+    for index, (side, name) in enumerate(order):
+        start = 400.0 + index * STEP_SLOT_NS
+        node = f"{side}{name}"
+        lines.append(f"v_{node.lower()} {node} 0 PWL(0 0 {start}n 0 {start + 1}n {STEP_VOLTS} "
+                     f"{start + 20}n {STEP_VOLTS} {start + 21}n 0)")
+        tag = f"{side.lower()}_{name.lower()}"
+        measures.append(f"meas tran before_{tag} find vdiff at={start - 1}n")
+        measures.append(f"meas tran after_{tag} find vdiff at={start + 18}n")
+    stop = 400.0 + len(order) * STEP_SLOT_NS
+    lines += [
+        "xcdac TOPP TOPN LSBP LSBN " + " ".join(plates("P") + plates("N")) + " 0 cdac",
+        "xsampler VINP VINN VCMT TPS SMP " + " ".join(trim_enables("P") + trim_enables("N"))
+        + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False)) + " VDD 0 sampler",
+        "xcomparator TOPP TOPN CMPCLK CMPP CMPN IB VDD 0 comparator",
+        "xbias IBIAS VREF VCMT IB VDD 0 bias",
+        "ccmpp CMPP 0 5f",
+        "ccmpn CMPN 0 5f",
+        wire_lines(),
+        ".control",
+        "set num_threads=1",
+        f"tran 0.5n {stop}n",
+        "let vdiff = v(TOPP) - v(TOPN)",
+        *measures,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Whole converter
+
+def input_pwl(polarity):
+    """Differential DC inputs, changed halfway through the conversion before the one that samples them."""
+    points = [(0.0, INPUT_CM)]
+    start = MEAS_CYCLE * CYCLE_NS
+    for n, volts in enumerate(INPUTS):
+        change = start + (n - 0.5) * 16 * CYCLE_NS
+        level = INPUT_CM + polarity * volts / 2
+        points.append((change, points[-1][1]))
+        points.append((change + 5.0, level))
+    return "PWL(" + " ".join(f"{t:.1f}n {v:.6f}" for t, v in points) + ")"
+
+
+def bridges(digital, analog, width=50):
+    """dac_bridge instances of at most 50 bits, because ngspice cannot parse a much longer line."""
+    lines = []
+    for first in range(0, len(digital), width):
+        ins = " ".join(digital[first:first + width])
+        outs = " ".join(analog[first:first + width])
+        lines.append(f"aout{first} [{ins}] [{outs}] dac_out")
+    return lines
+
+
+def converter_deck(env, vvp):
+    vdd, vref = env["vdd"], env["vref"]
+    outputs = logic_outputs()
+    digital = [f"d_{name.lower()}" for name in outputs]
+    stop = (MEAS_CYCLE + (CONVERSIONS + 0.5) * 16) * CYCLE_NS
+    lines = [
+        "* ciel-probe calib: whole converter with sar_logic in d_cosim",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'adc_core.spice'}",
+        ".options reltol=1e-4",
+        "",
+        "* supplies, reference, bias and input through real source impedances",
+        f"vdd vdd_source 0 {vdd}",
+        "rdd vdd_source VDD 0.5",
+        f"vref vref_source 0 {vref}",
+        "rref vref_source VREF 2",
+        f"ibias IBIAS 0 {IBIAS_AMPS}",
+        "rbias IBIAS 0 1meg",
+        f"vinp vinp_source 0 {input_pwl(+1)}",
+        f"rinp vinp_source VINP {SOURCE_OHMS}",
+        f"vinn vinn_source 0 {input_pwl(-1)}",
+        f"rinn vinn_source VINN {SOURCE_OHMS}",
+        "",
+        "* 8 MHz clock with 1 ns edges",
+        f"vclk clk_source 0 PULSE(0 {vdd} 0 1n 1n {CYCLE_NS / 2 - 1}n {CYCLE_NS}n)",
+        "rclk clk_source CLK 100",
+        "cclk CLK 0 5f",
+        "",
+        "* logic input load on the comparator outputs",
+        "ccmpp CMPP 0 5f",
+        "ccmpn CMPN 0 5f",
+        "",
+        "* sar_logic and its tester in Icarus",
+        f".model adc_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2})",
+        f".model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
+        f".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=0)",
+        "aclk [CLK CMPP] [d_clk d_cmp] adc_in",
+        "alogic [d_clk d_cmp] [" + " ".join(digital) + "] logic",
+        *bridges(digital, outputs),
+        "",
+        "xcore VINP VINN VREF IBIAS VDD 0 TPS CMPCLK SMP "
+        + " ".join(trim_enables("P") + trim_enables("N"))
+        + " " + " ".join(gates("U", "P") + gates("D", "P") + gates("U", "N") + gates("D", "N"))
+        + " CMPP CMPN adc_core",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vdd) i(vref)",
+        f"tran 0.2n {stop:.1f}n",
+        "wrdata supply.txt -i(vdd) -i(vref)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def average_current(path, start_ns, stop_ns):
+    """Mean of the two supply currents over [start, stop] by trapezoids."""
+    times, totals = [], []
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4:
+            continue
+        try:
+            times.append(float(fields[0]))
+            totals.append(float(fields[1]) + float(fields[3]))
+        except ValueError:
+            continue
+    start, stop = start_ns * 1e-9, stop_ns * 1e-9
+    if not times or times[0] > start or times[-1] < stop:
+        raise BenchError("supply current record does not cover the conversions")
+    area = 0.0
+    for (t0, i0), (t1, i1) in zip(zip(times, totals), zip(times[1:], totals[1:])):
+        lo, hi = max(t0, start), min(t1, stop)
+        if hi <= lo:
+            continue
+        slope = (i1 - i0) / (t1 - t0)
+        area += 0.5 * ((i0 + slope * (lo - t0)) + (i0 + slope * (hi - t0))) * (hi - lo)
+    return area / (stop - start)
+
+
+def check_schedule(codes):
+    """Every code must come from a sample taken after its input settled and before the next change."""
+    if [c["n"] for c in codes] != list(range(CONVERSIONS)):
+        raise BenchError(f"expected {CONVERSIONS} codes, got {[c['n'] for c in codes]}")
+    start = MEAS_CYCLE * CYCLE_NS
+    for code in codes:
+        sample = code["t_ns"] - SAMPLE_TO_CODE_CYCLES * CYCLE_NS
+        settled = start + (code["n"] - 0.5) * 16 * CYCLE_NS + 300.0
+        next_change = start + (code["n"] + 0.5) * 16 * CYCLE_NS
+        if not settled <= sample < next_change:
+            raise BenchError(f"conversion {code['n']} sampled at {sample:.0f} ns, outside its input")
+
+
+def main():
+    env = environment()
+    work = env["dir"]
+
+    vvp = work / "calib_top.vvp"
+    sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "benches" / "calib_top.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in sources], check=True)
+
+    cs_deck = work / "charge_sharing.spice"
+    cs_deck.write_text(charge_sharing_deck(env))
+    cs_text = run_ngspice(cs_deck, work / "charge_sharing.log", timeout_s=1200)
+    weights = measure.parse_steps(cs_text, vstep=STEP_VOLTS)
+
+    deck = work / "converter.spice"
+    deck.write_text(converter_deck(env, vvp.name))
+    text = run_ngspice(deck, work / "converter.log", timeout_s=3600)
+    if "calib: error" in text:
+        raise BenchError(re.search(r"calib: error.*", text).group(0))
+    records = measure.parse_records(text)
+    trims = records["trims"]
+    check_schedule(records["codes"])
+
+    test_error, worst_word = measure.testmode_error(records["words"], weights, trims)
+    pairs = [(volts, code["code"]) for volts, code in zip(INPUTS[1:], records["codes"][1:])]
+    dc_error, offset, errors = measure.dc_code_error(pairs, env["vref"])
+    first, last = records["codes"][1], records["codes"][-1]
+    window_start = first["t_ns"] - 13 * CYCLE_NS
+    window_stop = last["t_ns"] + 3 * CYCLE_NS
+    supply = average_current(work / "supply.txt", window_start, window_stop)
+
+    print(f"dc_err_lsb = {dc_error:.4f}")
+    print(f"testmode_err_lsb = {test_error:.4f}")
+    print(f"analog_ua = {(supply + IBIAS_AMPS) * 1e6:.3f}")
+    print(f"offset_lsb = {offset}")
+    for word in records["words"]:
+        tag = f"{word['side'].lower()}{word['msb']}"
+        truth = measure.weight_error_lsb(weights, trims, word["side"], word["msb"])
+        print(f"err_{tag}_lsb = {word['err'] / 8:.4f}")
+        print(f"weight_err_{tag}_lsb = {truth:.4f}")
+        print(f"trim_{tag} = {word['trim']}")
+    for volts, code, error in zip(INPUTS[2:], [c["code"] for c in records["codes"][2:]], errors):
+        print(f"# input {volts:+.2f} V: code {code}, error {error:+.3f} LSB")
+    print(f"# worst test word: side {worst_word[0]}, MSB {worst_word[1]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, subprocess.SubprocessError, OSError) as failure:
+        print(f"calib failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,136 @@
+`timescale 1ns/1ps
+
+// Digital side of the calib bench, sar_logic with the production tester around it
+module calib_top #(
+    parameter int MEAS_CYCLE = 240
+) (
+    input  logic [1:0]  in,
+    output logic [8:0]  out6,
+    output logic [31:0] out5,
+    output logic [31:0] out4,
+    output logic [31:0] out3,
+    output logic [31:0] out2,
+    output logic [31:0] out1,
+    output logic [31:0] out0
+);
+
+  localparam int CODES = 8;
+
+  logic clk;
+  logic cmp;
+
+  assign clk = in[1];
+  assign cmp = in[0];
+
+  logic        boot_n;
+  logic        restart_n = 1'b1;
+  logic        rst_n;
+  logic        test_en = 1'b0;
+  logic        test_side = 1'b0;
+  logic [2:0]  test_sel = 3'd0;
+  logic [4:0]  trim_p [5:9];
+  logic [4:0]  trim_n [5:9];
+
+  logic        tps, cmp_clk, smp;
+  logic [24:0] smp_trimp, smp_trimn;
+  logic [36:0] up_p, dn_p, up_n, dn_n;
+  logic [9:0]  code;
+  logic        code_valid;
+  logic [7:0]  err;
+  logic        err_valid;
+
+  assign rst_n = boot_n & restart_n;
+
+  sar_logic logic_core (
+    .clk, .rst_n, .cmp, .test_en, .test_side, .test_sel,
+    .trimp5(trim_p[5]), .trimp6(trim_p[6]), .trimp7(trim_p[7]), .trimp8(trim_p[8]), .trimp9(trim_p[9]),
+    .trimn5(trim_n[5]), .trimn6(trim_n[6]), .trimn7(trim_n[7]), .trimn8(trim_n[8]), .trimn9(trim_n[9]),
+    .tps, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
+    .code, .code_valid, .err, .err_valid
+  );
+
+  // The Icarus bridge handles ports of at most 32 bits, so the 201-bit output is cut into slices
+  // (out6 = out[200:192], then 32 bits a slice). The deck still lists the 201 nodes from out[200] down.
+  logic [200:0] out;
+
+  assign out = {tps, cmp_clk, smp, smp_trimp, smp_trimn, up_p, dn_p, up_n, dn_n};
+  assign {out6, out5, out4, out3, out2, out1, out0} = out;
+
+  // Rising clock edges since the start
+  int  cycle = 0;
+  bit  words_done = 1'b0;
+  bit  late = 1'b0;
+
+  always @(posedge clk) begin
+    cycle = cycle + 1;
+    if (cycle == MEAS_CYCLE && !words_done) begin
+      late = 1'b1;
+      $display("calib: error tester late");
+    end
+  end
+
+  // Trim from one word: clamp(16 - round(err / 2), 0, 31), halves rounded away from zero
+  function automatic int trim_from_err(input int value);
+    int rounded, trim;
+    rounded = value >= 0 ? (value + 1) / 2 : -((1 - value) / 2);
+    trim = 16 - rounded;
+    return trim < 0 ? 0 : (trim > 31 ? 31 : trim);
+  endfunction
+
+  task automatic run_word(input logic side, input int msb);
+    int value, trim;
+    @(negedge clk);
+    test_side = side;
+    test_sel = 3'(msb - 5);
+    @(negedge clk);
+    test_en = 1'b1;
+    do @(negedge clk); while (!err_valid);
+    value = $signed(err);
+    test_en = 1'b0;
+    trim = trim_from_err(value);
+    if (side)
+      trim_n[msb] = 5'(trim);
+    else
+      trim_p[msb] = 5'(trim);
+    $display("calib: word side=%s msb=%0d err=%0d trim=%0d t_ns=%0.3f",
+             side ? "N" : "P", msb, value, trim, $realtime);
+  endtask
+
+  initial begin
+    // Assert the reset after time zero so that the asynchronous reset sees an edge
+    #0 boot_n = 1'b0;
+    for (int k = 5; k < 10; k++) begin
+      trim_p[k] = 5'd16;
+      trim_n[k] = 5'd16;
+    end
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    boot_n = 1'b1;
+
+    // Smallest MSB first, P side then N side
+    for (int side = 0; side < 2; side++)
+      for (int k = 5; k < 10; k++)
+        run_word(side[0], k);
+    words_done = 1'b1;
+
+    if (!late) begin
+      $display("calib: trims P=%0d,%0d,%0d,%0d,%0d N=%0d,%0d,%0d,%0d,%0d",
+               trim_p[5], trim_p[6], trim_p[7], trim_p[8], trim_p[9],
+               trim_n[5], trim_n[6], trim_n[7], trim_n[8], trim_n[9]);
+
+      // Restart the conversions aligned to the measurement cycle
+      while (cycle < MEAS_CYCLE)
+        @(negedge clk);
+      restart_n = 1'b0;
+      @(negedge clk);
+      restart_n = 1'b1;
+
+      for (int n = 0; n < CODES; n++) begin
+        do @(negedge clk); while (!code_valid);
+        $display("calib: code n=%0d code=%0d t_ns=%0.3f", n, code, $realtime);
+      end
+      $display("calib: done");
+    end
+  end
+
+endmodule

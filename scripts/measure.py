@@ -1,0 +1,149 @@
+"""Converter measurements: tester records, charge-sharing weights, code and test-mode errors."""
+
+import math
+import re
+
+from elements import BITS, MSBS, NAMES, SIDES, TRIM_MAX, TRIM_MID, trim_bits, trim_name
+
+CODES = 1024
+MID_CODE = 512
+
+
+class MeasureError(Exception):
+    pass
+
+
+def lsb_volts(vref):
+    return 2.0 * vref / CODES
+
+
+def round_half_away(value):
+    return int(math.floor(abs(value) + 0.5)) * (1 if value >= 0 else -1)
+
+
+def trim_code(err_word, mid=TRIM_MID):
+    """Trim the tester writes: err_word counts 0.125 LSB, a trim step is 0.25 LSB."""
+    return min(max(mid - round_half_away(err_word / 2.0), 0), TRIM_MAX)
+
+
+# Tester records
+
+WORD = re.compile(r"^calib: word side=([PN]) msb=(\d+) err=(-?\d+) trim=(\d+) t_ns=([-+0-9.eE]+)$")
+CODE = re.compile(r"^calib: code n=(\d+) code=(\d+) t_ns=([-+0-9.eE]+)$")
+TRIMS = re.compile(r"^calib: trims P=(\d+(?:,\d+){4}) N=(\d+(?:,\d+){4})$")
+
+
+def parse_records(text):
+    """Reads the tester's 'calib:' records; anything else under that prefix is an error.
+
+    ngspice prints its progress on the same line as Icarus output, so a record may start mid-line.
+    """
+    words, codes, trims, done = [], [], None, False
+    for raw in text.splitlines():
+        if "calib:" not in raw:
+            continue
+        line = raw[raw.index("calib:"):].strip()
+        if match := WORD.match(line):
+            side, msb, err, trim, time = match.groups()
+            words.append({"side": side, "msb": int(msb), "err": int(err), "trim": int(trim),
+                          "t_ns": float(time)})
+        elif match := CODE.match(line):
+            index, code, time = match.groups()
+            codes.append({"n": int(index), "code": int(code), "t_ns": float(time)})
+        elif match := TRIMS.match(line):
+            trims = {side: [int(x) for x in group.split(",")] for side, group in zip(SIDES, match.groups())}
+        elif line == "calib: done":
+            done = True
+        else:
+            raise MeasureError(f"unreadable tester record: {line!r}")
+    if not done:
+        raise MeasureError("the tester never finished (no 'calib: done')")
+    if trims is None:
+        raise MeasureError("no trim record")
+    order = [(w["side"], w["msb"]) for w in words]
+    expected = [(side, msb) for side in SIDES for msb in MSBS]
+    if order != expected:
+        raise MeasureError(f"test words out of order or missing: {order}")
+    for word in words:
+        if trims[word["side"]][word["msb"] - 5] != word["trim"]:
+            raise MeasureError(f"trim record disagrees with word {word}")
+        if trim_code(word["err"]) != word["trim"]:
+            raise MeasureError(f"tester wrote trim {word['trim']} for err {word['err']}")
+    return {"words": words, "codes": codes, "trims": trims}
+
+
+# Charge-sharing weights
+
+STEP = re.compile(r"^\s*(before|after)_([pn])_([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)")
+
+
+def parse_steps(text, vstep):
+    """Element weights (per volt of bottom-plate step) from the charge-sharing deck's measures."""
+    seen = {}
+    for line in text.splitlines():
+        if match := STEP.match(line):
+            when, side, name, value = match.groups()
+            seen[(when, side.upper(), name.upper())] = float(value)
+    weights = {side: {} for side in SIDES}
+    for side in SIDES:
+        for name in NAMES:
+            try:
+                before = seen[("before", side, name)]
+                after = seen[("after", side, name)]
+            except KeyError:
+                raise MeasureError(f"no charge-sharing step for {side}{name}") from None
+            sign = 1.0 if side == "P" else -1.0
+            weights[side][name] = sign * (after - before) / vstep
+            if weights[side][name] <= 0:
+                raise MeasureError(f"weight of {side}{name} is not positive")
+    return weights
+
+
+def full_weight(weights, trims, side):
+    """Weight of every element that samples and switches on one side: bits, T and enabled trims."""
+    total = sum(weights[side][b] for b in BITS) + weights[side]["T"]
+    for msb in MSBS:
+        for bit, on in enumerate(trim_bits(trims[side][msb - 5])):
+            total += on * weights[side][trim_name(msb, bit)]
+    return total
+
+
+def weight_error_lsb(weights, trims, side, msb):
+    """MSB with its trim at mid-code against every lower element with the trims written, in LSB."""
+    heavy = weights[side][f"B{msb}"]
+    for bit, on in enumerate(trim_bits(TRIM_MID)):
+        heavy += on * weights[side][trim_name(msb, bit)]
+    lower = sum(weights[side][f"B{i}"] for i in range(msb)) + weights[side]["T"]
+    for below in range(5, msb):
+        for bit, on in enumerate(trim_bits(trims[side][below - 5])):
+            lower += on * weights[side][trim_name(below, bit)]
+    scale = full_weight(weights, trims, "P") + full_weight(weights, trims, "N")
+    return CODES * (heavy - lower) / scale
+
+
+def testmode_error(words, weights, trims):
+    """Largest |err - weight error| in LSB over the words, with the worst word."""
+    if not words:
+        raise MeasureError("no test words")
+    worst, where = -1.0, None
+    for word in words:
+        miss = abs(word["err"] / 8.0 - weight_error_lsb(weights, trims, word["side"], word["msb"]))
+        if miss > worst:
+            worst, where = miss, (word["side"], word["msb"])
+    return worst, where
+
+
+# DC codes
+
+def dc_code_error(pairs, vref):
+    """pairs: (input volts, code), the first 0 V one giving the offset. Largest |error| in LSB."""
+    zero = [code for volts, code in pairs if volts == 0.0]
+    if not zero:
+        raise MeasureError("no 0 V conversion for the offset")
+    offset = zero[0] - MID_CODE
+    others = [(volts, code) for volts, code in pairs if volts != 0.0]
+    if not others:
+        raise MeasureError("no nonzero DC input")
+    lsb = lsb_volts(vref)
+    errors = [code - (MID_CODE + volts / lsb) - offset for volts, code in others]
+    return max(abs(e) for e in errors), offset, errors

@@ -1,0 +1,173 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+
+import measure  # noqa: E402
+from elements import BITS, MSBS, NAMES, SIDES, nominal_units  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VREF = 1.2
+LSB = 2 * VREF / 1024
+
+
+# DC code error
+
+def ideal(volts, offset=0):
+    return round(512 + volts / LSB) + offset
+
+
+def test_dc_error_known_answer():
+    inputs = [0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]
+    pairs = [(v, ideal(v, offset=3)) for v in inputs]
+    pairs[3] = (0.66, pairs[3][1] + 2)
+    worst, offset, _ = measure.dc_code_error(pairs, VREF)
+    assert offset == 3
+    # quantisation of the ideal codes leaves under half an LSB beside the planted 2 LSB
+    assert 1.5 < worst < 2.5
+
+
+def test_dc_error_catches_a_factor_of_two_in_the_lsb():
+    # codes of a converter whose LSB is VREF/1024 read 0.22 V as twice the code distance
+    pairs = [(0.0, 512), (0.22, round(512 + 0.22 / (VREF / 1024)))]
+    worst, _, _ = measure.dc_code_error(pairs, VREF)
+    assert worst > 90
+
+
+def test_dc_error_sign_and_order():
+    first = [(0.0, 512), (0.22, ideal(0.22) + 1), (-0.22, ideal(-0.22) - 3)]
+    second = [first[0], first[2], first[1]]
+    a, _, errors_a = measure.dc_code_error(first, VREF)
+    b, _, _ = measure.dc_code_error(second, VREF)
+    assert a == pytest.approx(b)
+    assert 2.5 < a < 3.5
+    assert min(errors_a) < -2.5
+
+
+def test_dc_error_needs_the_zero_input():
+    with pytest.raises(MeasureError):
+        measure.dc_code_error([(0.22, 600), (-0.22, 424)], VREF)
+    with pytest.raises(MeasureError):
+        measure.dc_code_error([(0.0, 512)], VREF)
+
+
+# Trim rule
+
+def test_trim_code_rounds_and_clamps():
+    assert measure.trim_code(8) == 12      # +1.0 LSB heavy: four 0.25 LSB steps off
+    assert measure.trim_code(-8) == 20
+    assert measure.trim_code(3) == 14      # 1.5 steps rounds away from zero
+    assert measure.trim_code(-3) == 18
+    assert measure.trim_code(100) == 0
+    assert measure.trim_code(-100) == 31
+
+
+# Charge-sharing weights and test-mode error
+
+def synthetic_weights(heavy_msb=None, extra_u=0.0, side="P"):
+    """Ideal binary weights in units of u (an LSB-node Cu), with one MSB made heavy."""
+    weights = {s: {} for s in SIDES}
+    for s in SIDES:
+        for name in NAMES:
+            units = nominal_units(name)
+            on_msb_node = name in BITS and int(name[1:]) >= 5
+            weights[s][name] = units * (32.0 if on_msb_node else 1.0)
+    # trims at mid-code carry 8u, which an ideal array needs nowhere: take it off the MSB bit
+    for s in SIDES:
+        for msb in MSBS:
+            weights[s][f"B{msb}"] -= 8.0
+    if heavy_msb is not None:
+        weights[side][f"B{heavy_msb}"] += extra_u
+    return weights
+
+
+def flat_trims(code=16):
+    return {s: [code] * 5 for s in SIDES}
+
+
+def test_weight_error_of_an_ideal_array_is_zero():
+    weights = synthetic_weights()
+    for s in SIDES:
+        for msb in MSBS:
+            assert measure.weight_error_lsb(weights, flat_trims(), s, msb) == pytest.approx(0, abs=1e-9)
+
+
+def test_weight_error_known_answer_and_sign():
+    # 1 LSB is 2u: a 2u heavy MSB reads +1.0 LSB, a light one -1.0
+    heavy = synthetic_weights(heavy_msb=7, extra_u=2.0)
+    light = synthetic_weights(heavy_msb=7, extra_u=-2.0, side="N")
+    assert measure.weight_error_lsb(heavy, flat_trims(), "P", 7) == pytest.approx(1.0, rel=0.02)
+    assert measure.weight_error_lsb(light, flat_trims(), "N", 7) == pytest.approx(-1.0, rel=0.02)
+
+
+def test_lower_trims_count_against_the_msb():
+    weights = synthetic_weights()
+    trims = flat_trims()
+    trims["P"][0] = 20         # MSB 5 carries 2u more, which MSB 6 now sees below it
+    assert measure.weight_error_lsb(weights, trims, "P", 6) == pytest.approx(-1.0, rel=0.02)
+
+
+def words_for(errors):
+    return [{"side": s, "msb": m, "err": e, "trim": measure.trim_code(e), "t_ns": 0.0}
+            for (s, m), e in errors.items()]
+
+
+def test_testmode_error_picks_the_worst_in_both_orders():
+    weights = synthetic_weights(heavy_msb=9, extra_u=2.0)
+    exact = {("P", 9): 8, ("P", 8): 0}
+    off_small = {("P", 9): 9, ("P", 8): -3}
+    worst, where = measure.testmode_error(words_for(exact), weights, flat_trims())
+    assert worst == pytest.approx(0, abs=0.03)
+    forward, where_f = measure.testmode_error(words_for(off_small), weights, flat_trims())
+    reverse_words = list(reversed(words_for(off_small)))
+    backward, where_b = measure.testmode_error(reverse_words, weights, flat_trims())
+    assert forward == pytest.approx(backward)
+    assert where_f == where_b == ("P", 8)
+    assert forward == pytest.approx(3 / 8, abs=0.03)
+
+
+def test_testmode_error_catches_a_swapped_sign():
+    weights = synthetic_weights(heavy_msb=9, extra_u=2.0)
+    worst, _ = measure.testmode_error(words_for({("P", 9): -8}), weights, flat_trims())
+    assert worst == pytest.approx(2.0, abs=0.05)
+
+
+def test_parse_steps_reads_weights_and_rejects_gaps():
+    text = (CASES / "steps_ideal.log").read_text()
+    weights = measure.parse_steps(text, vstep=1.2)
+    assert weights["P"]["B9"] == pytest.approx(2 * weights["P"]["B8"], rel=1e-6)
+    assert weights["N"]["B0"] > 0
+    broken = "\n".join(line for line in text.splitlines() if "_n_r7_3" not in line)
+    with pytest.raises(MeasureError):
+        measure.parse_steps(broken, vstep=1.2)
+
+
+# Tester records
+
+def test_parse_records_reads_a_full_log():
+    records = measure.parse_records((CASES / "calib_records.log").read_text())
+    assert len(records["words"]) == 10
+    assert records["trims"]["P"] == [15, 14, 12, 8, 0]
+    assert [c["n"] for c in records["codes"]] == list(range(8))
+
+
+def test_parse_records_rejects_a_garbled_line():
+    text = (CASES / "calib_records.log").read_text().replace("side=N msb=7", "side=Q msb=7")
+    with pytest.raises(MeasureError):
+        measure.parse_records(text)
+
+
+def test_parse_records_rejects_a_cut_log():
+    text = (CASES / "calib_records.log").read_text()
+    with pytest.raises(MeasureError):
+        measure.parse_records(text.replace("calib: done", ""))
+
+
+def test_parse_records_rejects_a_wrong_trim():
+    text = (CASES / "calib_records.log").read_text()
+    text = text.replace("msb=6 err=4 trim=14", "msb=6 err=4 trim=13")
+    with pytest.raises(MeasureError):
+        measure.parse_records(text)

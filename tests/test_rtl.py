@@ -1,0 +1,34 @@
+"""Icarus testbench of sar_logic."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "tests" / "rtl" / "tb_sar_logic.sv"]
+RESULT = re.compile(r"^tb_sar_logic: (\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+def test_sar_logic(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp must be installed")
+
+    image = tmp_path / "tb_sar_logic.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert build.returncode == 0, build.stdout + build.stderr
+
+    run = subprocess.run(
+        ["vvp", "-n", str(image)],
+        capture_output=True, text=True, timeout=300, cwd=tmp_path,
+    )
+    results = RESULT.findall(run.stdout)
+    assert len(results) == 1, "result line missing or garbled:\n" + run.stdout + run.stderr
+    passed, failed = map(int, results[0])
+    failures = [line for line in run.stdout.splitlines() if line.startswith("FAIL")]
+    assert failed == 0 and passed > 0, "\n".join(failures) or run.stdout
