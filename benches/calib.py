@@ -14,7 +14,7 @@ from elements import NAMES, SIDES, gates, logic_outputs, plates, trim_enables  #
 from gen_adc_core import WIRES  # noqa: E402
 
 CYCLE_NS = 125.0
-MEAS_CYCLE = 240
+MEAS_CYCLE = 216   # the ten words end near cycle 202
 CONVERSIONS = 8
 INPUTS = [0.0, 0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]   # the first conversion settles the array
 INPUT_CM = 0.6
@@ -46,13 +46,12 @@ def environment():
 
 def run_ngspice(deck_path, log_path, timeout_s):
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
                                 stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
     text = pathlib.Path(log_path).read_text(errors="replace")
-    fatal = re.search(r"(?im)^.*(error|fatal|singular|timestep too small|aborted).*$", text)
-    if result.returncode != 0 or (fatal and "no error" not in fatal.group(0).lower()):
-        where = fatal.group(0) if fatal else f"exit {result.returncode}"
-        raise BenchError(f"{deck_path.name} failed: {where.strip()}")
+    if result.returncode != 0:
+        raise BenchError(f"{deck_path.name} failed: exit {result.returncode}")
+    measure.check_simulation_log(text, deck_path.name)
     return text
 
 
@@ -66,12 +65,12 @@ def charge_sharing_deck(env):
     """The array with its top-plate loads; each bottom plate is stepped from a source in turn."""
     vref, vdd = env["vref"], env["vdd"]
     lines = [
-        "* ciel-probe calib: element weights from DC charge sharing",
+        "* ciel-probe calib bench, element weights from DC charge sharing",
         f".include {env['header']}",
         f".include {env['netlist']}",
         ".options reltol=1e-6 vntol=1e-9",
-        f"vdd VDD 0 {vdd}",
-        f"vref VREF 0 {vref}",
+        f"vdd AVDD 0 {vdd}",
+        f"vref AREF 0 {vref}",
         f"ibias IBIAS 0 {IBIAS_AMPS}",
         f"vinp VINP 0 {INPUT_CM}",
         f"vinn VINN 0 {INPUT_CM}",
@@ -85,8 +84,10 @@ def charge_sharing_deck(env):
     for index, (side, name) in enumerate(order):
         start = 400.0 + index * STEP_SLOT_NS
         node = f"{side}{name}"
-        lines.append(f"v_{node.lower()} {node} 0 PWL(0 0 {start}n 0 {start + 1}n {STEP_VOLTS} "
-                     f"{start + 20}n {STEP_VOLTS} {start + 21}n 0)")
+        # centred on the reset level, so that the top plate's nonlinear load cancels to first order
+        low, high = -STEP_VOLTS / 2, STEP_VOLTS / 2
+        lines.append(f"v_{node.lower()} {node} 0 PWL(0 0 {start - 15}n 0 {start - 14}n {low} {start}n {low} "
+                     f"{start + 1}n {high} {start + 20}n {high} {start + 21}n 0)")
         tag = f"{side.lower()}_{name.lower()}"
         measures.append(f"meas tran before_{tag} find vdiff at={start - 1}n")
         measures.append(f"meas tran after_{tag} find vdiff at={start + 18}n")
@@ -94,9 +95,9 @@ def charge_sharing_deck(env):
     lines += [
         "xcdac TOPP TOPN LSBP LSBN " + " ".join(plates("P") + plates("N")) + " 0 cdac",
         "xsampler VINP VINN VCMT TPS SMP " + " ".join(trim_enables("P") + trim_enables("N"))
-        + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False)) + " VDD 0 sampler",
-        "xcomparator TOPP TOPN CMPCLK CMPP CMPN IB VDD 0 comparator",
-        "xbias IBIAS VREF VCMT IB VDD 0 bias",
+        + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False)) + " AVDD 0 sampler",
+        "xcomparator TOPP TOPN CMPCLK CMPP CMPN IB AVDD 0 comparator",
+        "xbias IBIAS AREF VCMT IB AVDD 0 bias",
         "ccmpp CMPP 0 5f",
         "ccmpn CMPN 0 5f",
         wire_lines(),
@@ -141,7 +142,7 @@ def converter_deck(env, vvp):
     digital = [f"d_{name.lower()}" for name in outputs]
     stop = (MEAS_CYCLE + (CONVERSIONS + 0.5) * 16) * CYCLE_NS
     lines = [
-        "* ciel-probe calib: whole converter with sar_logic in d_cosim",
+        "* ciel-probe calib bench, whole converter with sar_logic in d_cosim",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'spice' / 'adc_core.spice'}",
@@ -149,9 +150,9 @@ def converter_deck(env, vvp):
         "",
         "* supplies, reference, bias and input through real source impedances",
         f"vdd vdd_source 0 {vdd}",
-        "rdd vdd_source VDD 0.5",
+        "rdd vdd_source AVDD 0.5",
         f"vref vref_source 0 {vref}",
-        "rref vref_source VREF 2",
+        "rref vref_source AREF 2",
         f"ibias IBIAS 0 {IBIAS_AMPS}",
         "rbias IBIAS 0 1meg",
         f"vinp vinp_source 0 {input_pwl(+1)}",
@@ -176,16 +177,20 @@ def converter_deck(env, vvp):
         "alogic [d_clk d_cmp] [" + " ".join(digital) + "] logic",
         *bridges(digital, outputs),
         "",
-        "xcore VINP VINN VREF IBIAS VDD 0 TPS CMPCLK SMP "
+        "xcore VINP VINN AREF IBIAS AVDD 0 TPS CMPCLK SMP "
         + " ".join(trim_enables("P") + trim_enables("N"))
         + " " + " ".join(gates("U", "P") + gates("D", "P") + gates("U", "N") + gates("D", "N"))
         + " CMPP CMPN adc_core",
         "",
+        "* start from the reset state, as long after power-up",
+        ".ic v(xcore.topp)=0.5 v(xcore.topn)=0.5 v(xcore.lsbp)=0.5 v(xcore.lsbn)=0.5 v(xcore.vcmt)=0.5",
+        "",
         ".control",
         "set num_threads=1",
         "save i(vdd) i(vref)",
-        f"tran 0.2n {stop:.1f}n",
-        "wrdata supply.txt -i(vdd) -i(vref)",
+        f"tran 1n {stop:.1f}n",
+        "let supply = -i(vdd) - i(vref)",
+        "wrdata supply.txt supply",
         ".endc",
         ".end",
     ]
@@ -193,17 +198,16 @@ def converter_deck(env, vvp):
 
 
 def average_current(path, start_ns, stop_ns):
-    """Mean of the two supply currents over [start, stop] by trapezoids."""
+    """Mean of I(VDD) + I(VREF) over [start, stop] by trapezoids."""
     times, totals = [], []
     for line in pathlib.Path(path).read_text().splitlines():
         fields = line.split()
-        if len(fields) < 4:
-            continue
         try:
-            times.append(float(fields[0]))
-            totals.append(float(fields[1]) + float(fields[3]))
-        except ValueError:
-            continue
+            time, total = float(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"unreadable supply record: {line!r}") from None
+        times.append(time)
+        totals.append(total)
     start, stop = start_ns * 1e-9, stop_ns * 1e-9
     if not times or times[0] > start or times[-1] < stop:
         raise BenchError("supply current record does not cover the conversions")
@@ -236,7 +240,8 @@ def main():
 
     vvp = work / "calib_top.vvp"
     sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "benches" / "calib_top.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in sources], check=True)
+    subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={MEAS_CYCLE}", "-o", str(vvp)]
+                   + [str(s) for s in sources], check=True)
 
     cs_deck = work / "charge_sharing.spice"
     cs_deck.write_text(charge_sharing_deck(env))

@@ -26,6 +26,26 @@ def trim_code(err_word, mid=TRIM_MID):
     return min(max(mid - round_half_away(err_word / 2.0), 0), TRIM_MAX)
 
 
+# Simulator log
+
+TIME_REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+TROUBLE = re.compile(r"(?i)error|fatal|singular|timestep too small|aborted")
+
+
+def check_simulation_log(text, name):
+    """Fails on any error line of ngspice or the Icarus shim but a short time reversal."""
+    for line in text.replace("\r", "\n").splitlines():
+        if not TROUBLE.search(line) or "calib: error" in line:
+            continue
+        # The shim reports a rejected SPICE step after Verilog time has moved on. The logic reads the
+        # comparator 62 ns after it decides, so a roll-back under 1 ns changes no decision.
+        if reversal := TIME_REVERSAL.search(line):
+            ahead, target = (float(x) for x in reversal.groups())
+            if 0 <= ahead - target < 1e-9:
+                continue
+        raise MeasureError(f"{name}: {line.strip()}")
+
+
 # Tester records
 
 WORD = re.compile(r"^calib: word side=([PN]) msb=(\d+) err=(-?\d+) trim=(\d+) t_ns=([-+0-9.eE]+)$")

@@ -171,3 +171,16 @@ def test_parse_records_rejects_a_wrong_trim():
     text = text.replace("msb=6 err=4 trim=14", "msb=6 err=4 trim=13")
     with pytest.raises(MeasureError):
         measure.parse_records(text)
+
+
+# Simulator log
+
+def test_log_allows_a_short_time_reversal_only():
+    short = "Error: time reversal (3.4001509e-05->3.40013694e-05) in Icarus Shim VPI!"
+    measure.check_simulation_log("ok\n" + short + "\n", "deck")
+    with pytest.raises(MeasureError):
+        measure.check_simulation_log("Error: time reversal (3.4e-05->3.3e-05) in Icarus Shim VPI!", "deck")
+    with pytest.raises(MeasureError):
+        measure.check_simulation_log("doAnalyses: TRAN:  Timestep too small; time = 2e-07", "deck")
+    with pytest.raises(MeasureError):
+        measure.check_simulation_log(" Reference value :  1e-06\rError: no such vector vdiff", "deck")
