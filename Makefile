@@ -40,6 +40,7 @@ check: test signoff
 # a few DC inputs at typical, on transistors, with the codes printed
 demo: all
 	signoff sim $(CONFIG) calib --corner tt --samples 0
+	@grep -h -e "^# input" -e "^trim_" -e "^offset" $(BUILD)/signoff/ciel_probe.sim.calib/spec/calib/tt/command.log
 
 # the sampler's Ron C and reset error at the three corners, outside CI
 sampler-corners: all

@@ -23,7 +23,32 @@ sampler figures and the design review table.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ciel_probe.toml`, run on 2026-12-22 on the circuits of this revision
+(18.7 minutes of wall time on 8 cores). Every figure comes from the schematic: no block is drawn yet. The
+worst case of every corner and sample that the row names is given, with where it occurred.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt: DC code error after trim, typical, no mismatch | 2.5 LSB | 0.40 LSB | tt | met, schematic |
+| function: the same at every corner | 2.5 LSB | 0.67 LSB | ff_hot | met, schematic |
+| testmode_error: error word against charge sharing, 2 samples a corner | 0.75 LSB | 0.125 LSB | ss_cold sample 1 | met, schematic |
+| testmode_error_stretch | 0.5 LSB | 0.125 LSB | ss_cold sample 1 | met, schematic (stretch) |
+| dc_code_error: six DC inputs after trim, 2 samples a corner | 2.5 LSB | 0.87 LSB | tt sample 1 | met, schematic |
+| comp_delay: 1.2 mV after a full-scale decision, -40 and 125 C | 40 ns | 1.16 ns | ss_cold, -40 C | met, schematic |
+| comp_noise: input-referred, estimate from .noise | 0.45 mV | 0.248 mV | ff_hot, 125 C | met, schematic |
+| supply_analog: I(VDD) + I(VREF) + I(IBIAS), 1.8 V, 500 kS/s | 200 uA | 71.4 uA | tt | met, schematic |
+| model_dnl, model_missing_codes, model_inl, model_sndr | | | | open: no model yet |
+| model_agreement | 1 LSB | | | open: no model yet |
+| logic_bench, logic_reset | 0 | | | open: not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack, supply_logic | | | | open: no flow yet |
+
+The run ends SIGNOFF OPEN: every failing item is on the open list `signoff/pending`, with its reason.
+One calib run at tt (trim of ten MSBs, charge-sharing reference and eight DC conversions, about 44 us of
+transient) took 9.4 minutes on one thread (`make demo`, 9 min 18 s of CPU). IBIAS is drawn from VDD through the bias mirror, so
+supply_analog counts its 10 uA twice, once in I(VDD) and once for the generator that supplies it.
+
+The test mode trims every MSB as designed at tt (codes 1, 2, 4, 8 and 16 on both sides, in 0.25 LSB steps),
+and the DC codes at 0, ±0.22, ±0.66 and ±1.1 V are 511, 605, 417, 793, 229, 980 and 42.
 
 ## Setting up and using it
 

@@ -63,7 +63,7 @@ levels from 0 to 1.2 V with the N side at 1.2 V minus the P side: tau = Im(1/H)/
 the source at the pin (ronc) and then through 500 ohm (settle_tau_ns).
 
 All figures are from the schematic, run on 2026-12-22 in
-build/signoff/dev_array.sim.sampler/spec/sampler/CORNER, without mismatch.
+build/signoff/ciel_probe.sim.sampler/spec/sampler/CORNER (`make sampler-corners`), without mismatch.
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|

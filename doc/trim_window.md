@@ -76,7 +76,7 @@ residue conversion.
 The cdac_weights bench steps each bottom plate 0 -> VREF -> 0 with the sampler attached and held
 off, and reads the differential top-plate step. The untrimmed error is that of MSB k against all
 lower bits and T, with no trims. The needed trim assumes the lower MSBs trimmed exactly. All runs
-are from the schematic on 2026-12-22, in build/signoff/dev_array.sim.cdac_weights/spec/cdac_weights/CORNER,
+are from the schematic on 2026-12-22 (`signoff sim signoff/ciel_probe.toml cdac_weights --corner CORNER`),
 without mismatch. P and N agree to 1e-4 LSB, so one side is shown.
 
 | Figure | tt | ss_cold | ff_hot |
