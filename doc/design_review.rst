@@ -90,7 +90,8 @@ Findings of the first review
      - The CI budget left out agree, extraction, DRC, LVS and the planted faults.
      - minor
      - Budget restated, faults aimed at short rows.
-     - The README records each CI run's wall time. Status: 18.7 minutes for the sign-off run.
+     - The README records each CI run's wall time. Status: 32.6 minutes on a clean clone, above the
+       30-minute aim, because nine calib runs of about 10 minutes share 8 cores.
 
 Findings of the second review
 -----------------------------

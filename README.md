@@ -43,6 +43,9 @@ worst case of every corner and sample that the row names is given, with where it
 | flow_violations, flow_setup_slack, flow_hold_slack, supply_logic | | | | open: no flow yet |
 
 The run ends SIGNOFF OPEN: every failing item is on the open list `signoff/pending`, with its reason.
+CI on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-22) gave the same figures and took
+32.6 minutes of wall time, of which the sign-off run took 32.5. Nine calib runs share the 8 cores, so the
+ninth runs alone after the others.
 One calib run at tt (trim of ten MSBs, charge-sharing reference and eight DC conversions, about 44 us of
 transient) took 9.4 minutes on one thread (`make demo`, 9 min 18 s of CPU). IBIAS is drawn from VDD through the bias mirror, so
 supply_analog counts its 10 uA twice, once in I(VDD) and once for the generator that supplies it.
