@@ -46,9 +46,11 @@ The run ends SIGNOFF OPEN: every failing item is on the open list `signoff/pendi
 CI on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-22) gave the same figures and took
 32.6 minutes of wall time, of which the sign-off run took 32.5. Nine calib runs share the 8 cores, so the
 ninth runs alone after the others.
+
 One calib run at tt (trim of ten MSBs, charge-sharing reference and eight DC conversions, about 44 us of
-transient) took 9.4 minutes on one thread (`make demo`, 9 min 18 s of CPU). IBIAS is drawn from VDD through the bias mirror, so
-supply_analog counts its 10 uA twice, once in I(VDD) and once for the generator that supplies it.
+transient) took 9.4 minutes on one thread (`make demo`, 9 min 18 s of CPU). IBIAS is drawn from VDD
+through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD) and once for the
+generator that supplies it.
 
 The test mode trims every MSB as designed at tt (codes 1, 2, 4, 8 and 16 on both sides, in 0.25 LSB steps),
 and the DC codes at 0, ±0.22, ±0.66 and ±1.1 V are 511, 605, 417, 793, 229, 980 and 42.
