@@ -33,9 +33,9 @@ TROUBLE = re.compile(r"(?i)error|fatal|singular|timestep too small|aborted")
 
 
 def check_simulation_log(text, name):
-    """Fails on any error line of ngspice or the Icarus shim but a short time reversal."""
+    """Fails on any error line of ngspice, the Icarus shim or the tester, but a short time reversal."""
     for line in text.replace("\r", "\n").splitlines():
-        if not TROUBLE.search(line) or "calib: error" in line:
+        if not TROUBLE.search(line):
             continue
         # The shim reports a rejected SPICE step after Verilog time has moved on. The logic reads the
         # comparator 62 ns after it decides, so a roll-back under 1 ns changes no decision.

@@ -184,3 +184,5 @@ def test_log_allows_a_short_time_reversal_only():
         measure.check_simulation_log("doAnalyses: TRAN:  Timestep too small; time = 2e-07", "deck")
     with pytest.raises(MeasureError):
         measure.check_simulation_log(" Reference value :  1e-06\rError: no such vector vdiff", "deck")
+    with pytest.raises(MeasureError):
+        measure.check_simulation_log(" Reference value :  3e-05calib: error tester late", "deck")

@@ -48,7 +48,8 @@ CI on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-22) gave the sam
 ninth runs alone after the others.
 
 One calib run at tt (trim of ten MSBs, charge-sharing reference and eight DC conversions, about 44 us of
-transient) took 9.4 minutes on one thread (`make demo`, 9 min 18 s of CPU). IBIAS is drawn from VDD
+transient) took 9.4 and 14.0 minutes of wall time on one thread in two runs of `make demo` on
+2026-12-22 (the first used 9 min 18 s of CPU). IBIAS is drawn from VDD
 through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD) and once for the
 generator that supplies it.
 

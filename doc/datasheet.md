@@ -29,8 +29,9 @@ that made each figure, are in the README's results table.
 
 Cycles 0 to 2 track the input on every capacitor's bottom plate. The top plates open on the falling edge
 of cycle 2, which is the sampling instant. Bits 9 to 0 are decided in cycles 3 to 12, and the code is
-registered in cycle 13. Code 512 is at about zero input and the code rises with VINP - VINN. One LSB is
-2 VREF / 1024 = 2.344 mV.
+registered in cycle 13. The code rises with VINP - VINN, and one LSB is 2 VREF / 1024 = 2.344 mV. Zero
+input sits in the middle of code 511, because the termination is at ground on both sides after sampling,
+so the schematic's offset is -1 LSB.
 
 ## Test mode and trim
 

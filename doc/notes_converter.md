@@ -8,7 +8,7 @@ cause and fix.
 | The first test words read 13 and 0 where about 30 and 28 were expected, and the top plates sat at -0.2 V after every reset | Inside adc_core the sampler's instance line is long and names the supply VDD, and ngspice rewrote that token into a new node called {vdd}. The sampler's buffers ran from that floating node at about 1 V, so TPS and SMP never fully closed their switches. The array notes describe the same fault in a bench | The converter's supplies are AVDD and AREF, so no node shares a name with a parameter |
 | Charge-sharing deck stopped with "timestep too small" at the comparator's latch node | abstol = 1e-15 and chgtol = 1e-18 on top of reltol = 1e-6 are tighter than the latch's switching can converge to | reltol = 1e-6 and vntol = 1e-9 only, as in the array's own charge-sharing deck |
 | MSB weights from the reference were not binary (B9/B8 = 2.046) | A full VREF step moves TOPP by 0.47 V, and the comparator's input pair (192 um of PMOS gate a side) changes its capacitance strongly over that swing. The test mode and every decision happen with the top plates near VCMT | Each plate steps by 0.1 V centred on its reset level, so the top plate moves by at most 40 mV around VCMT and the load's nonlinearity cancels to first order. B9/B8 is then 2.0013 |
-| A calib run took about 26 minutes | The 0.2 ns print step of the transient also capped ngspice's internal step | A 1 ns print step lets the step grow between edges. The run takes about 7 minutes, and the error words and codes are unchanged to within one count of the word |
+| A calib run took about 26 minutes | The 0.2 ns print step of the transient also capped ngspice's internal step | A 1 ns print step lets the step grow between edges. The run takes 9.4 to 14 minutes on one thread, and the error words and codes are unchanged to within one count of the word |
 | The tester's records went missing from the log | ngspice prints its progress on the same line as Icarus output, and the deck's own title line carried the record prefix | The parser looks for the prefix anywhere on a line, and the deck titles do not contain it |
 | The Icarus shim reports "time reversal" a few times a run | ngspice rejected a timestep after Verilog time had already moved on, by about 0.15 ns. The shim waits for SPICE to catch up | Accepted only below 1 ns, because the logic reads the comparator 62 ns after it decides. Any other error line, or a longer reversal, fails the run |
 | Start-up of the bench pulled VCMT to 0 V for about 1 us | The operating point leaves the floating top plates and LSB nodes near 0 V, and TPS then charges 12 pF from VCMT's 10 pF decoupling | The bench starts those nodes and VCMT at 0.5 V, the state long after power-up. Start-up itself is not a row of the converter, since bias comes in at IBIAS |
