@@ -2,12 +2,21 @@
 
 BITS = [f"B{i}" for i in range(10)]
 MSBS = range(5, 10)
-TRIM_BITS = 5
-TRIM_MID = 1 << (TRIM_BITS - 1)
-TRIM_MAX = (1 << TRIM_BITS) - 1
-
-NAMES = BITS + ["T", "H"] + [f"R{k}_{j}" for k in MSBS for j in range(TRIM_BITS)]
 SIDES = ("P", "N")
+
+# MSB 9 has a sixth trim bit, because it inherits fifteen times the lower MSBs' residuals
+TRIM_WIDTH = {5: 5, 6: 5, 7: 5, 8: 5, 9: 6}
+
+
+def trim_mid(msb):
+    return 1 << (TRIM_WIDTH[msb] - 1)
+
+
+def trim_max(msb):
+    return (1 << TRIM_WIDTH[msb]) - 1
+
+
+NAMES = BITS + ["T", "H"] + [f"R{k}_{j}" for k in MSBS for j in range(TRIM_WIDTH[k])]
 
 
 def trim_name(msb, bit):
@@ -31,10 +40,10 @@ def sampled(name):
     return name != "H"
 
 
-def trim_bits(code):
-    if not 0 <= code <= TRIM_MAX:
-        raise ValueError(f"trim code {code} outside 0..{TRIM_MAX}")
-    return [(code >> j) & 1 for j in range(TRIM_BITS)]
+def trim_bits(msb, code):
+    if not 0 <= code <= trim_max(msb):
+        raise ValueError(f"trim code {code} of MSB {msb} outside 0..{trim_max(msb)}")
+    return [(code >> j) & 1 for j in range(TRIM_WIDTH[msb])]
 
 
 # Net names of the analog blocks
@@ -49,11 +58,11 @@ def gates(kind, side):
 
 
 def trim_enables(side):
-    return [f"S{side}{trim_name(k, j)}" for k in MSBS for j in range(TRIM_BITS)]
+    return [f"S{side}{trim_name(k, j)}" for k in MSBS for j in range(TRIM_WIDTH[k])]
 
 
 def logic_outputs():
     """The analog-facing outputs of sar_logic, most significant first as in the d_cosim vector."""
-    return (["TPS", "CMPCLK", "SMP"] + list(reversed(trim_enables("P"))) + list(reversed(trim_enables("N")))
+    return (["TPS", "TPSL", "CMPCLK", "SMP"] + list(reversed(trim_enables("P"))) + list(reversed(trim_enables("N")))
             + list(reversed(gates("U", "P"))) + list(reversed(gates("D", "P")))
             + list(reversed(gates("U", "N"))) + list(reversed(gates("D", "N"))))

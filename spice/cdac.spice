@@ -3,10 +3,10 @@
 .subckt cdac TOPP TOPN LSBP LSBN
 + PB0 PB1 PB2 PB3 PB4 PB5 PB6 PB7 PB8 PB9 PT PH PR5_0 PR5_1 PR5_2 PR5_3 PR5_4 PR6_0 PR6_1 PR6_2
 + PR6_3 PR6_4 PR7_0 PR7_1 PR7_2 PR7_3 PR7_4 PR8_0 PR8_1 PR8_2 PR8_3 PR8_4 PR9_0 PR9_1 PR9_2 PR9_3
-+ PR9_4
++ PR9_4 PR9_5
 + NB0 NB1 NB2 NB3 NB4 NB5 NB6 NB7 NB8 NB9 NT NH NR5_0 NR5_1 NR5_2 NR5_3 NR5_4 NR6_0 NR6_1 NR6_2
 + NR6_3 NR6_4 NR7_0 NR7_1 NR7_2 NR7_3 NR7_4 NR8_0 NR8_1 NR8_2 NR8_3 NR8_4 NR9_0 NR9_1 NR9_2 NR9_3
-+ NR9_4
++ NR9_4 NR9_5
 + VSS
 
 * P side MSB bits on TOPP
@@ -48,10 +48,11 @@ XPB6_2 TOPP PB6 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPB5_1 TOPP PB5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * P side bridge, bottom plates on TOPP
-XPBR_1 LSBP TOPP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPBR_1 LSBP TOPP sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 5 whole units, so the bridge tracks the units over the cap corners
 XPBR_2 LSBP TOPP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPBR_3 LSBP TOPP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPBR_4 LSBP TOPP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPBR_5 LSBP TOPP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * P side LSB bits and termination on LSBP
 * B4
@@ -185,6 +186,22 @@ XPR9_4_5 LSBP PR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPR9_4_6 LSBP PR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPR9_4_7 LSBP PR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPR9_4_8 LSBP PR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_1 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ sixth bit, only MSB 9 needs the room above
+XPR9_5_2 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_3 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_4 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_5 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_6 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_7 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_8 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_9 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_10 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_11 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_12 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_13 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_14 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_15 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPR9_5_16 LSBP PR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * P side padding on LSBP
 XPPAD_1 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -197,49 +214,21 @@ XPPAD_7 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_8 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_9 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_10 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XPPADF LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=3.065 $ 0.775 Cu, sets e to 1/64 at tt with the wire and switch loads below
-
-* P side wire estimates
-* Bottom plates get 2 fF plus 0.3 fF a unit.
-CPTOPW TOPP VSS 20f $ 35 top plates and the run to the comparator
-CPLSBW LSBP VSS 40f $ about 800 um of met4 over 122 units
-CPB0W PB0 VSS 2.3f
-CPB1W PB1 VSS 2.6f
-CPB2W PB2 VSS 3.2f
-CPB3W PB3 VSS 4.4f
-CPB4W PB4 VSS 6.8f
-CPB5W PB5 VSS 2.3f
-CPB6W PB6 VSS 2.6f
-CPB7W PB7 VSS 3.2f
-CPB8W PB8 VSS 4.4f
-CPB9W PB9 VSS 6.8f
-CPTW PT VSS 2.3f
-CPHW PH VSS 2.15f
-CPR5_0W PR5_0 VSS 2.15f
-CPR5_1W PR5_1 VSS 2.3f
-CPR5_2W PR5_2 VSS 2.6f
-CPR5_3W PR5_3 VSS 3.2f
-CPR5_4W PR5_4 VSS 4.4f
-CPR6_0W PR6_0 VSS 2.15f
-CPR6_1W PR6_1 VSS 2.3f
-CPR6_2W PR6_2 VSS 2.6f
-CPR6_3W PR6_3 VSS 3.2f
-CPR6_4W PR6_4 VSS 4.4f
-CPR7_0W PR7_0 VSS 2.15f
-CPR7_1W PR7_1 VSS 2.3f
-CPR7_2W PR7_2 VSS 2.6f
-CPR7_3W PR7_3 VSS 3.2f
-CPR7_4W PR7_4 VSS 4.4f
-CPR8_0W PR8_0 VSS 2.15f
-CPR8_1W PR8_1 VSS 2.3f
-CPR8_2W PR8_2 VSS 2.6f
-CPR8_3W PR8_3 VSS 3.2f
-CPR8_4W PR8_4 VSS 4.4f
-CPR9_0W PR9_0 VSS 2.15f
-CPR9_1W PR9_1 VSS 2.3f
-CPR9_2W PR9_2 VSS 2.6f
-CPR9_3W PR9_3 VSS 3.2f
-CPR9_4W PR9_4 VSS 4.4f
+XPPAD_11 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_12 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_13 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_14 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_15 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_16 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_17 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_18 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_19 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_20 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_21 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_22 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_23 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPAD_24 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XPPADF LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=3.77 $ about 0.9 Cu, sets e to 1/32 with the wire and switch loads
 
 * N side MSB bits on TOPN
 * B9
@@ -284,6 +273,7 @@ XNBR_1 LSBN TOPN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNBR_2 LSBN TOPN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNBR_3 LSBN TOPN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNBR_4 LSBN TOPN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNBR_5 LSBN TOPN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * N side LSB bits and termination on LSBN
 * B4
@@ -417,6 +407,22 @@ XNR9_4_5 LSBN NR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNR9_4_6 LSBN NR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNR9_4_7 LSBN NR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNR9_4_8 LSBN NR9_4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_1 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_2 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_3 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_4 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_5 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_6 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_7 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_8 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_9 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_10 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_11 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_12 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_13 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_14 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_15 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNR9_5_16 LSBN NR9_5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * N side padding on LSBN
 XNPAD_1 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -429,47 +435,20 @@ XNPAD_7 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNPAD_8 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNPAD_9 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNPAD_10 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XNPADF LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=3.065
-
-* N side wire estimates
-CNTOPW TOPN VSS 20f $ 35 top plates and the run to the comparator
-CNLSBW LSBN VSS 40f $ about 800 um of met4 over 122 units
-CNB0W NB0 VSS 2.3f
-CNB1W NB1 VSS 2.6f
-CNB2W NB2 VSS 3.2f
-CNB3W NB3 VSS 4.4f
-CNB4W NB4 VSS 6.8f
-CNB5W NB5 VSS 2.3f
-CNB6W NB6 VSS 2.6f
-CNB7W NB7 VSS 3.2f
-CNB8W NB8 VSS 4.4f
-CNB9W NB9 VSS 6.8f
-CNTW NT VSS 2.3f
-CNHW NH VSS 2.15f
-CNR5_0W NR5_0 VSS 2.15f
-CNR5_1W NR5_1 VSS 2.3f
-CNR5_2W NR5_2 VSS 2.6f
-CNR5_3W NR5_3 VSS 3.2f
-CNR5_4W NR5_4 VSS 4.4f
-CNR6_0W NR6_0 VSS 2.15f
-CNR6_1W NR6_1 VSS 2.3f
-CNR6_2W NR6_2 VSS 2.6f
-CNR6_3W NR6_3 VSS 3.2f
-CNR6_4W NR6_4 VSS 4.4f
-CNR7_0W NR7_0 VSS 2.15f
-CNR7_1W NR7_1 VSS 2.3f
-CNR7_2W NR7_2 VSS 2.6f
-CNR7_3W NR7_3 VSS 3.2f
-CNR7_4W NR7_4 VSS 4.4f
-CNR8_0W NR8_0 VSS 2.15f
-CNR8_1W NR8_1 VSS 2.3f
-CNR8_2W NR8_2 VSS 2.6f
-CNR8_3W NR8_3 VSS 3.2f
-CNR8_4W NR8_4 VSS 4.4f
-CNR9_0W NR9_0 VSS 2.15f
-CNR9_1W NR9_1 VSS 2.3f
-CNR9_2W NR9_2 VSS 2.6f
-CNR9_3W NR9_3 VSS 3.2f
-CNR9_4W NR9_4 VSS 4.4f
+XNPAD_11 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_12 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_13 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_14 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_15 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_16 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_17 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_18 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_19 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_20 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_21 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_22 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_23 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPAD_24 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNPADF LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=3.77
 
 .ends cdac

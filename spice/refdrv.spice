@@ -3,22 +3,22 @@
 .subckt refdrv VREF VSS
 + UPB0 UPB1 UPB2 UPB3 UPB4 UPB5 UPB6 UPB7 UPB8 UPB9 UPT UPH UPR5_0 UPR5_1 UPR5_2 UPR5_3 UPR5_4
 + UPR6_0 UPR6_1 UPR6_2 UPR6_3 UPR6_4 UPR7_0 UPR7_1 UPR7_2 UPR7_3 UPR7_4 UPR8_0 UPR8_1 UPR8_2 UPR8_3
-+ UPR8_4 UPR9_0 UPR9_1 UPR9_2 UPR9_3 UPR9_4
++ UPR8_4 UPR9_0 UPR9_1 UPR9_2 UPR9_3 UPR9_4 UPR9_5
 + DPB0 DPB1 DPB2 DPB3 DPB4 DPB5 DPB6 DPB7 DPB8 DPB9 DPT DPH DPR5_0 DPR5_1 DPR5_2 DPR5_3 DPR5_4
 + DPR6_0 DPR6_1 DPR6_2 DPR6_3 DPR6_4 DPR7_0 DPR7_1 DPR7_2 DPR7_3 DPR7_4 DPR8_0 DPR8_1 DPR8_2 DPR8_3
-+ DPR8_4 DPR9_0 DPR9_1 DPR9_2 DPR9_3 DPR9_4
++ DPR8_4 DPR9_0 DPR9_1 DPR9_2 DPR9_3 DPR9_4 DPR9_5
 + UNB0 UNB1 UNB2 UNB3 UNB4 UNB5 UNB6 UNB7 UNB8 UNB9 UNT UNH UNR5_0 UNR5_1 UNR5_2 UNR5_3 UNR5_4
 + UNR6_0 UNR6_1 UNR6_2 UNR6_3 UNR6_4 UNR7_0 UNR7_1 UNR7_2 UNR7_3 UNR7_4 UNR8_0 UNR8_1 UNR8_2 UNR8_3
-+ UNR8_4 UNR9_0 UNR9_1 UNR9_2 UNR9_3 UNR9_4
++ UNR8_4 UNR9_0 UNR9_1 UNR9_2 UNR9_3 UNR9_4 UNR9_5
 + DNB0 DNB1 DNB2 DNB3 DNB4 DNB5 DNB6 DNB7 DNB8 DNB9 DNT DNH DNR5_0 DNR5_1 DNR5_2 DNR5_3 DNR5_4
 + DNR6_0 DNR6_1 DNR6_2 DNR6_3 DNR6_4 DNR7_0 DNR7_1 DNR7_2 DNR7_3 DNR7_4 DNR8_0 DNR8_1 DNR8_2 DNR8_3
-+ DNR8_4 DNR9_0 DNR9_1 DNR9_2 DNR9_3 DNR9_4
++ DNR8_4 DNR9_0 DNR9_1 DNR9_2 DNR9_3 DNR9_4 DNR9_5
 + PB0 PB1 PB2 PB3 PB4 PB5 PB6 PB7 PB8 PB9 PT PH PR5_0 PR5_1 PR5_2 PR5_3 PR5_4 PR6_0 PR6_1 PR6_2
 + PR6_3 PR6_4 PR7_0 PR7_1 PR7_2 PR7_3 PR7_4 PR8_0 PR8_1 PR8_2 PR8_3 PR8_4 PR9_0 PR9_1 PR9_2 PR9_3
-+ PR9_4
++ PR9_4 PR9_5
 + NB0 NB1 NB2 NB3 NB4 NB5 NB6 NB7 NB8 NB9 NT NH NR5_0 NR5_1 NR5_2 NR5_3 NR5_4 NR6_0 NR6_1 NR6_2
 + NR6_3 NR6_4 NR7_0 NR7_1 NR7_2 NR7_3 NR7_4 NR8_0 NR8_1 NR8_2 NR8_3 NR8_4 NR9_0 NR9_1 NR9_2 NR9_3
-+ NR9_4
++ NR9_4 NR9_5
 
 * P side
 * bits
@@ -102,6 +102,8 @@ XUPR9_3 PR9_3 UPR9_3 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XDPR9_3 PR9_3 DPR9_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUPR9_4 PR9_4 UPR9_4 VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPR9_4 PR9_4 DPR9_4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XUPR9_5 PR9_5 UPR9_5 VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 units, sized as B9
+XDPR9_5 PR9_5 DPR9_5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N side
 * bits
@@ -185,5 +187,7 @@ XUNR9_3 NR9_3 UNR9_3 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XDNR9_3 NR9_3 DNR9_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUNR9_4 NR9_4 UNR9_4 VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDNR9_4 NR9_4 DNR9_4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XUNR9_5 NR9_5 UNR9_5 VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDNR9_5 NR9_5 DNR9_5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends refdrv
