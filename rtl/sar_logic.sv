@@ -4,8 +4,8 @@
 // A conversion is a 16-cycle slot: three cycles of tracking, ten trials from B9 down, the code in cycle 13
 // and two spare cycles, repeating from reset. A rising edge of test_en starts a test word instead, which
 // swaps one MSB against everything below it on one side and converts the residue on the other side's LSB
-// sub-array in two frames of opposite polarity, so the difference of the two residue codes is the weight
-// error with the comparator offset removed.
+// node in two frames of opposite polarity, so the difference of the two residue codes is the weight error
+// with the comparator offset removed.
 
 module sar_logic (
     input  logic        clk,
@@ -18,55 +18,85 @@ module sar_logic (
     input  logic [4:0]  trimp6,
     input  logic [4:0]  trimp7,
     input  logic [4:0]  trimp8,
-    input  logic [4:0]  trimp9,
+    input  logic [5:0]  trimp9,
     input  logic [4:0]  trimn5,
     input  logic [4:0]  trimn6,
     input  logic [4:0]  trimn7,
     input  logic [4:0]  trimn8,
-    input  logic [4:0]  trimn9,
+    input  logic [5:0]  trimn9,
     output logic        tps,
+    output logic        tps_lsb,
     output logic        cmp_clk,
     output logic        smp,
-    output logic [24:0] smp_trimp,
-    output logic [24:0] smp_trimn,
-    output logic [36:0] up_p,
-    output logic [36:0] dn_p,
-    output logic [36:0] up_n,
-    output logic [36:0] dn_n,
+    output logic [25:0] smp_trimp,
+    output logic [25:0] smp_trimn,
+    output logic [37:0] up_p,
+    output logic [37:0] dn_p,
+    output logic [37:0] up_n,
+    output logic [37:0] dn_n,
     output logic [9:0]  code,
     output logic        code_valid,
     output logic [7:0]  err,
     output logic        err_valid
 );
 
+  // Element order: B0..B9, T, H, then the trims R5_0..R5_4 up to R9_0..R9_5
+  localparam int ELEMENTS = 38;
+  localparam int TRIMS = 26;
   localparam int TERM = 10;
   localparam int HALF = 11;
   localparam int TRIM_BASE = 12;
 
+  // Test word: frame A resets for WORD_RESET cycles, decides seven residue bits, frame B resets the top
+  // plates for half a cycle and decides seven more. The long first reset lets VCMT recover from the
+  // abandoned conversion. Frame B leaves the LSB nodes floating (tps_lsb stays low), because resetting
+  // them would dump the swap's common-mode charge into VCMT, and a linear array measures the same swap
+  // either way.
+  localparam int WORD_RESET = 6;
+  localparam int A_FIRST = WORD_RESET;
+  localparam int A_LAST = A_FIRST + 6;
+  localparam int B_RESET = A_LAST + 1;
+  localparam int B_FIRST = B_RESET + 1;
+  localparam int B_LAST = B_FIRST + 6;
+  localparam int WORD_END = B_LAST + 1;
+
+  localparam logic [6:0] RESIDUE_START = 7'b1000000;
+
   // Trims start sampling only at the first clock edge after reset, so in reset every trim and H plate
   // is held at ground
-  localparam logic [36:0] DN_RESET = {{26{1'b1}}, 11'b0};
+  localparam logic [ELEMENTS-1:0] DN_RESET = {{TRIMS + 1{1'b1}}, 11'b0};
+
+  function automatic int trim_width(input int msb);
+    return msb == 9 ? 6 : 5;
+  endfunction
+
+  // Position of trim bit j of MSB k in the trim vectors
+  function automatic int trim_index(input int msb, input int bit_index);
+    return 5 * (msb - 5) + bit_index;
+  endfunction
 
   // State
   logic        in_word;
-  logic [3:0]  cycle;
+  logic [4:0]  cycle;
   logic [9:0]  sar;
-  logic [5:0]  residue;
-  logic [5:0]  residue_a;
+  logic [6:0]  residue;
+  logic [6:0]  residue_a;
   logic        word_side;
   logic [2:0]  word_sel;
-  logic [24:0] word_trimp;
-  logic [24:0] word_trimn;
+  logic [TRIMS-1:0] word_trimp;
+  logic [TRIMS-1:0] word_trimn;
   logic        pending;
   logic        test_meta;
   logic        test_sync;
   logic        test_last;
   logic        tps_rise;
+  logic        tps_lsb_rise;
   logic        tps_hold;
   logic        cmp_enable;
+  logic        drive_hold;
 
-  logic [24:0] trim_pins_p;
-  logic [24:0] trim_pins_n;
+  logic [TRIMS-1:0] trim_pins_p;
+  logic [TRIMS-1:0] trim_pins_n;
 
   assign trim_pins_p = {trimp9, trimp8, trimp7, trimp6, trimp5};
   assign trim_pins_n = {trimn9, trimn8, trimn7, trimn6, trimn5};
@@ -77,19 +107,19 @@ module sar_logic (
   logic word_start;
 
   assign request    = (test_sync & ~test_last) | pending;
-  assign word_done  = in_word && cycle == 4'd15;
+  assign word_done  = in_word && cycle == 5'(WORD_END);
   assign word_start = request && (!in_word || word_done);
 
   // Next state
   logic        next_in_word;
-  logic [3:0]  next_cycle;
+  logic [4:0]  next_cycle;
   logic [9:0]  next_sar;
-  logic [5:0]  next_residue;
-  logic [5:0]  next_residue_a;
+  logic [6:0]  next_residue;
+  logic [6:0]  next_residue_a;
   logic        next_side;
   logic [2:0]  next_sel;
-  logic [24:0] next_trimp;
-  logic [24:0] next_trimn;
+  logic [TRIMS-1:0] next_trimp;
+  logic [TRIMS-1:0] next_trimn;
   logic [9:0]  next_code;
   logic        next_code_valid;
   logic [7:0]  next_err;
@@ -98,17 +128,17 @@ module sar_logic (
   int          trial;
 
   logic [9:0]  final_code;
-  logic [5:0]  final_residue;
+  logic [6:0]  final_residue;
 
   // A residue trial is kept while the converting top plate stays below the tested one, so the sense of
   // cmp flips with the side
   assign keep          = cmp ^ word_side;
   assign final_code    = {sar[9:1], ~cmp};
-  assign final_residue = {residue[5:1], keep};
+  assign final_residue = {residue[6:1], keep};
 
   always_comb begin
     next_in_word    = word_start ? 1'b1 : (word_done ? 1'b0 : in_word);
-    next_cycle      = word_start ? 4'd0 : cycle + 4'd1;
+    next_cycle      = (word_start || (!in_word && cycle == 5'd15)) ? 5'd0 : cycle + 5'd1;
     next_sar        = sar;
     next_residue    = residue;
     next_residue_a  = residue_a;
@@ -124,66 +154,69 @@ module sar_logic (
 
     if (word_start) begin
       next_sar     = '0;
-      next_residue = 6'b100000;
+      next_residue = RESIDUE_START;
       next_side    = test_side;
       next_sel     = test_sel;
       next_trimp   = trim_pins_p;
       next_trimn   = trim_pins_n;
     end else if (!in_word) begin
       // Conversion trials
-      if (cycle == 4'd2) begin
+      if (cycle == 5'd2) begin
         next_sar = 10'b10_0000_0000;
-      end else if (cycle >= 4'd3 && cycle <= 4'd12) begin
+      end else if (cycle >= 5'd3 && cycle <= 5'd12) begin
         trial = 12 - int'(cycle);
         next_sar[trial] = ~cmp;
         if (trial > 0)
           next_sar[trial - 1] = 1'b1;
-      end else if (cycle == 4'd15) begin
+      end else if (cycle == 5'd15) begin
         next_sar = '0;
       end
 
-      if (cycle == 4'd12) begin
+      if (cycle == 5'd12) begin
         next_code       = final_code;
         next_code_valid = 1'b1;
       end
     end else begin
-      // Residue trials, frame A in cycles 2..7 and frame B in cycles 9..14
-      if ((cycle >= 4'd2 && cycle <= 4'd7) || (cycle >= 4'd9 && cycle <= 4'd14)) begin
-        trial = (cycle <= 4'd7) ? 7 - int'(cycle) : 14 - int'(cycle);
+      // Residue trials of frames A and B
+      if ((int'(cycle) >= A_FIRST && int'(cycle) <= A_LAST) ||
+          (int'(cycle) >= B_FIRST && int'(cycle) <= B_LAST)) begin
+        trial = (int'(cycle) <= A_LAST) ? A_LAST - int'(cycle) : B_LAST - int'(cycle);
         next_residue[trial] = keep;
         if (trial > 0)
           next_residue[trial - 1] = 1'b1;
       end
 
-      if (cycle == 4'd7) begin
+      if (int'(cycle) == A_LAST) begin
         next_residue_a = final_residue;
-        next_residue   = 6'b100000;
+        next_residue   = RESIDUE_START;
       end
 
-      if (cycle == 4'd14) begin
-        next_err       = {2'b00, final_residue} - {2'b00, residue_a};
+      if (int'(cycle) == B_LAST) begin
+        next_err       = {1'b0, final_residue} - {1'b0, residue_a};
         next_err_valid = 1'b1;
       end
     end
   end
 
   // Element levels and sample enables for the next cycle
-  logic [36:0] level_p;
-  logic [36:0] level_n;
-  logic [36:0] sample_p;
-  logic [36:0] sample_n;
-  logic        next_smp;
-  logic        next_tps_rise;
-  logic        next_cmp_enable;
+  logic [ELEMENTS-1:0] level_p;
+  logic [ELEMENTS-1:0] level_n;
+  logic [ELEMENTS-1:0] sample_p;
+  logic [ELEMENTS-1:0] sample_n;
+  logic                next_smp;
+  logic                next_tps_rise;
+  logic                next_cmp_enable;
 
-  logic [36:0] tested_level;
-  logic [36:0] converting_level;
+  logic [ELEMENTS-1:0] tested_level;
+  logic [ELEMENTS-1:0] converting_level;
 
-  // Converting side: residue on B4..B0 and H, everything else at ground
-  assign converting_level = {25'b0, next_residue[0], 6'b0, next_residue[5:1]};
-  logic [24:0] tested_trim;
-  logic        msb_high;
-  int          tested_msb;
+  // Converting side: the residue on its own LSB node, everything else at ground. The residue's top bit is
+  // 32 whole units of that side's trims (R9_5, R9_4 and R8_4 together), then B4..B0 and H.
+  assign converting_level = {next_residue[6], next_residue[6], 4'b0, next_residue[6], 19'b0, next_residue[0],
+                             6'b0, next_residue[5:1]};
+  logic [TRIMS-1:0]    tested_trim;
+  logic                msb_high;
+  int                  tested_msb;
 
   always_comb begin
     level_p  = '0;
@@ -193,13 +226,14 @@ module sar_logic (
     tested_level     = '0;
     tested_trim      = next_side ? next_trimn : next_trimp;
     tested_msb       = 5 + int'(next_sel);
-    msb_high         = next_cycle <= 4'd1 || next_cycle >= 4'd9;
+    msb_high         = int'(next_cycle) < WORD_RESET || int'(next_cycle) >= B_FIRST;
 
-    next_smp        = !next_in_word && next_cycle <= 4'd2;
-    next_tps_rise   = next_in_word ? (next_cycle <= 4'd1 || next_cycle == 4'd8) : next_cycle <= 4'd2;
-    next_cmp_enable = next_in_word ? ((next_cycle >= 4'd2 && next_cycle <= 4'd7) ||
-                                      (next_cycle >= 4'd9 && next_cycle <= 4'd14))
-                                   : (next_cycle >= 4'd3 && next_cycle <= 4'd12);
+    next_smp        = !next_in_word && next_cycle <= 5'd2;
+    next_tps_rise   = next_in_word ? (int'(next_cycle) < WORD_RESET || int'(next_cycle) == B_RESET)
+                                   : next_cycle <= 5'd2;
+    next_cmp_enable = next_in_word ? ((int'(next_cycle) >= A_FIRST && int'(next_cycle) <= A_LAST) ||
+                                      (int'(next_cycle) >= B_FIRST && int'(next_cycle) <= B_LAST))
+                                   : (next_cycle >= 5'd3 && next_cycle <= 5'd12);
 
     if (!next_in_word) begin
       // Conversion: N takes the inverse bit levels once tracking ends
@@ -213,15 +247,17 @@ module sar_logic (
       sample_n[TERM] = next_smp;
 
       for (int k = 5; k < 10; k++) begin
-        for (int j = 0; j < 5; j++) begin
-          level_p[TRIM_BASE + 5*(k-5) + j]  = level_p[k] & trim_pins_p[5*(k-5) + j];
-          level_n[TRIM_BASE + 5*(k-5) + j]  = level_n[k] & trim_pins_n[5*(k-5) + j];
-          sample_p[TRIM_BASE + 5*(k-5) + j] = next_smp & trim_pins_p[5*(k-5) + j];
-          sample_n[TRIM_BASE + 5*(k-5) + j] = next_smp & trim_pins_n[5*(k-5) + j];
+        for (int j = 0; j < 6; j++) begin
+          if (j < trim_width(k)) begin
+            level_p[TRIM_BASE + trim_index(k, j)]  = level_p[k] & trim_pins_p[trim_index(k, j)];
+            level_n[TRIM_BASE + trim_index(k, j)]  = level_n[k] & trim_pins_n[trim_index(k, j)];
+            sample_p[TRIM_BASE + trim_index(k, j)] = next_smp & trim_pins_p[trim_index(k, j)];
+            sample_n[TRIM_BASE + trim_index(k, j)] = next_smp & trim_pins_n[trim_index(k, j)];
+          end
         end
       end
     end else begin
-      // Tested side: MSB group against the lower group
+      // Tested side: the MSB with its trim at mid-code against the lower group with the written trims
       for (int i = 0; i < 10; i++) begin
         if (i == tested_msb)
           tested_level[i] = msb_high;
@@ -231,11 +267,11 @@ module sar_logic (
       tested_level[TERM] = !msb_high;
 
       for (int k = 5; k < 10; k++) begin
-        for (int j = 0; j < 5; j++) begin
-          if (k == tested_msb)
-            tested_level[TRIM_BASE + 5*(k-5) + j] = (j == 4) && msb_high;
-          else if (k < tested_msb)
-            tested_level[TRIM_BASE + 5*(k-5) + j] = tested_trim[5*(k-5) + j] && !msb_high;
+        for (int j = 0; j < 6; j++) begin
+          if (j < trim_width(k) && k == tested_msb)
+            tested_level[TRIM_BASE + trim_index(k, j)] = (j == trim_width(k) - 1) && msb_high;
+          else if (j < trim_width(k) && k < tested_msb)
+            tested_level[TRIM_BASE + trim_index(k, j)] = tested_trim[trim_index(k, j)] && !msb_high;
         end
       end
 
@@ -258,27 +294,33 @@ module sar_logic (
   end
 
   // Sequencer and outputs
+  logic [ELEMENTS-1:0] up_p_level;
+  logic [ELEMENTS-1:0] dn_p_level;
+  logic [ELEMENTS-1:0] up_n_level;
+  logic [ELEMENTS-1:0] dn_n_level;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       in_word    <= 1'b0;
-      cycle      <= 4'd0;
+      cycle      <= 5'd0;
       sar        <= '0;
-      residue    <= 6'b100000;
-      residue_a  <= 6'b100000;
+      residue    <= RESIDUE_START;
+      residue_a  <= RESIDUE_START;
       word_side  <= 1'b0;
       word_sel   <= 3'd0;
       word_trimp <= '0;
       word_trimn <= '0;
       pending    <= 1'b0;
       tps_rise   <= 1'b1;
+      tps_lsb_rise <= 1'b1;
       cmp_enable <= 1'b0;
       smp        <= 1'b1;
       smp_trimp  <= '0;
       smp_trimn  <= '0;
-      up_p       <= '1;
-      up_n       <= '1;
-      dn_p       <= DN_RESET;
-      dn_n       <= DN_RESET;
+      up_p_level <= '1;
+      up_n_level <= '1;
+      dn_p_level <= DN_RESET;
+      dn_n_level <= DN_RESET;
       code       <= '0;
       code_valid <= 1'b0;
       err        <= '0;
@@ -295,14 +337,15 @@ module sar_logic (
       word_trimn <= next_trimn;
       pending    <= request && !word_start;
       tps_rise   <= next_tps_rise;
+      tps_lsb_rise <= next_tps_rise && !(next_in_word && int'(next_cycle) == B_RESET);
       cmp_enable <= next_cmp_enable;
       smp        <= next_smp;
-      smp_trimp  <= sample_p[36:TRIM_BASE];
-      smp_trimn  <= sample_n[36:TRIM_BASE];
-      up_p       <= ~level_p | sample_p;
-      dn_p       <= ~level_p & ~sample_p;
-      up_n       <= ~level_n | sample_n;
-      dn_n       <= ~level_n & ~sample_n;
+      smp_trimp  <= sample_p[ELEMENTS-1:TRIM_BASE];
+      smp_trimn  <= sample_n[ELEMENTS-1:TRIM_BASE];
+      up_p_level <= ~level_p | sample_p;
+      dn_p_level <= ~level_p & ~sample_p;
+      up_n_level <= ~level_n | sample_n;
+      dn_n_level <= ~level_n & ~sample_n;
       code       <= next_code;
       code_valid <= next_code_valid;
       err        <= next_err;
@@ -310,11 +353,26 @@ module sar_logic (
     end
   end
 
+  // A word that starts while the array tracks drops SMP on the clock edge, while the sampler's wells are
+  // still at the input. Every driver is then held off from the falling edge before that rising edge to the
+  // falling edge after it, so the wells are back at the rails before any plate is driven.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      drive_hold <= 1'b0;
+    else
+      drive_hold <= word_start && smp;
+  end
+
+  assign up_p = up_p_level | {ELEMENTS{drive_hold}};
+  assign dn_p = dn_p_level & ~{ELEMENTS{drive_hold}};
+  assign up_n = up_n_level | {ELEMENTS{drive_hold}};
+  assign dn_n = dn_n_level & ~{ELEMENTS{drive_hold}};
+
   // TPS opens on the falling edge of the last reset cycle. It stays closed when a word starts at the next
-  // rising edge, so that an abandoned conversion still leaves the word its full two cycles of reset.
+  // rising edge, so that an abandoned conversion still leaves the word its full reset.
   logic tps_last;
 
-  assign tps_last = in_word ? (cycle == 4'd1 || cycle == 4'd8) : cycle == 4'd2;
+  assign tps_last = in_word ? (int'(cycle) == WORD_RESET - 1 || int'(cycle) == B_RESET) : cycle == 5'd2;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -325,6 +383,7 @@ module sar_logic (
 
   // The two terms change on opposite clock edges, so neither output can glitch
   assign tps     = tps_rise & tps_hold;
+  assign tps_lsb = tps_lsb_rise & tps_hold;
   assign cmp_clk = cmp_enable & ~clk;
 
 endmodule

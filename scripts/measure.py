@@ -3,7 +3,7 @@
 import math
 import re
 
-from elements import BITS, MSBS, NAMES, SIDES, TRIM_MAX, TRIM_MID, trim_bits, trim_name
+from elements import BITS, MSBS, NAMES, SIDES, trim_bits, trim_max, trim_mid, trim_name
 
 CODES = 1024
 MID_CODE = 512
@@ -21,9 +21,9 @@ def round_half_away(value):
     return int(math.floor(abs(value) + 0.5)) * (1 if value >= 0 else -1)
 
 
-def trim_code(err_word, mid=TRIM_MID):
+def trim_code(err_word, msb):
     """Trim the tester writes: err_word counts 0.125 LSB, a trim step is 0.25 LSB."""
-    return min(max(mid - round_half_away(err_word / 2.0), 0), TRIM_MAX)
+    return min(max(trim_mid(msb) - round_half_away(err_word / 2.0), 0), trim_max(msb))
 
 
 # Simulator log
@@ -48,8 +48,11 @@ def check_simulation_log(text, name):
 
 # Tester records
 
-WORD = re.compile(r"^calib: word side=([PN]) msb=(\d+) err=(-?\d+) trim=(\d+) t_ns=([-+0-9.eE]+)$")
-CODE = re.compile(r"^calib: code n=(\d+) code=(\d+) t_ns=([-+0-9.eE]+)$")
+NUMBER = r"([-+0-9.eE]+)"
+WORD = re.compile(rf"^calib: word side=([PN]) msb=(\d+) err=(-?\d+) trim=(\d+) t_ns={NUMBER}$")
+CODE = re.compile(rf"^calib: code n=(\d+) code=(\d+) t_sample_ns={NUMBER} t_ns={NUMBER}$")
+BEFORE = re.compile(rf"^calib: before code=(\d+) t_sample_ns={NUMBER} t_ns={NUMBER}$")
+SAMPLE = re.compile(rf"^calib: sample t_ns={NUMBER}$")
 TRIMS = re.compile(r"^calib: trims P=(\d+(?:,\d+){4}) N=(\d+(?:,\d+){4})$")
 
 
@@ -58,7 +61,7 @@ def parse_records(text):
 
     ngspice prints its progress on the same line as Icarus output, so a record may start mid-line.
     """
-    words, codes, trims, done = [], [], None, False
+    words, codes, samples, trims, before, done = [], [], [], None, None, False
     for raw in text.splitlines():
         if "calib:" not in raw:
             continue
@@ -68,8 +71,15 @@ def parse_records(text):
             words.append({"side": side, "msb": int(msb), "err": int(err), "trim": int(trim),
                           "t_ns": float(time)})
         elif match := CODE.match(line):
-            index, code, time = match.groups()
-            codes.append({"n": int(index), "code": int(code), "t_ns": float(time)})
+            index, code, sample, time = match.groups()
+            codes.append({"n": int(index), "code": int(code), "t_sample_ns": float(sample), "t_ns": float(time)})
+        elif match := BEFORE.match(line):
+            if before is not None:
+                raise MeasureError("two conversions before trim")
+            code, sample, time = match.groups()
+            before = {"code": int(code), "t_sample_ns": float(sample), "t_ns": float(time)}
+        elif match := SAMPLE.match(line):
+            samples.append(float(match.group(1)))
         elif match := TRIMS.match(line):
             trims = {side: [int(x) for x in group.split(",")] for side, group in zip(SIDES, match.groups())}
         elif line == "calib: done":
@@ -80,6 +90,12 @@ def parse_records(text):
         raise MeasureError("the tester never finished (no 'calib: done')")
     if trims is None:
         raise MeasureError("no trim record")
+    if before is None:
+        raise MeasureError("no conversion before trim")
+    if not samples:
+        raise MeasureError("no sampling instants")
+    if samples != sorted(samples):
+        raise MeasureError("sampling instants out of order")
     order = [(w["side"], w["msb"]) for w in words]
     expected = [(side, msb) for side in SIDES for msb in MSBS]
     if order != expected:
@@ -87,12 +103,21 @@ def parse_records(text):
     for word in words:
         if trims[word["side"]][word["msb"] - 5] != word["trim"]:
             raise MeasureError(f"trim record disagrees with word {word}")
-        if trim_code(word["err"]) != word["trim"]:
+        if trim_code(word["err"], word["msb"]) != word["trim"]:
             raise MeasureError(f"tester wrote trim {word['trim']} for err {word['err']}")
-    return {"words": words, "codes": codes, "trims": trims}
+    return {"words": words, "codes": codes, "trims": trims, "before": before, "samples": samples}
 
 
 # Charge-sharing weights
+
+def parse_named(text, name):
+    """The value of one 'name = number' line of a simulator log; exactly one must be there."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"expected one value of {name}, found {len(found)}")
+    return float(found[0])
+
 
 STEP = re.compile(r"^\s*(before|after)_([pn])_([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)")
 
@@ -123,7 +148,7 @@ def full_weight(weights, trims, side):
     """Weight of every element that samples and switches on one side: bits, T and enabled trims."""
     total = sum(weights[side][b] for b in BITS) + weights[side]["T"]
     for msb in MSBS:
-        for bit, on in enumerate(trim_bits(trims[side][msb - 5])):
+        for bit, on in enumerate(trim_bits(msb, trims[side][msb - 5])):
             total += on * weights[side][trim_name(msb, bit)]
     return total
 
@@ -131,11 +156,11 @@ def full_weight(weights, trims, side):
 def weight_error_lsb(weights, trims, side, msb):
     """MSB with its trim at mid-code against every lower element with the trims written, in LSB."""
     heavy = weights[side][f"B{msb}"]
-    for bit, on in enumerate(trim_bits(TRIM_MID)):
+    for bit, on in enumerate(trim_bits(msb, trim_mid(msb))):
         heavy += on * weights[side][trim_name(msb, bit)]
     lower = sum(weights[side][f"B{i}"] for i in range(msb)) + weights[side]["T"]
     for below in range(5, msb):
-        for bit, on in enumerate(trim_bits(trims[side][below - 5])):
+        for bit, on in enumerate(trim_bits(below, trims[side][below - 5])):
             lower += on * weights[side][trim_name(below, bit)]
     scale = full_weight(weights, trims, "P") + full_weight(weights, trims, "N")
     return CODES * (heavy - lower) / scale
@@ -167,3 +192,65 @@ def dc_code_error(pairs, vref):
     lsb = lsb_volts(vref)
     errors = [code - (MID_CODE + volts / lsb) - offset for volts, code in others]
     return max(abs(e) for e in errors), offset, errors
+
+
+# Waveforms
+
+def read_columns(path, columns):
+    """Time and value columns of an ngspice wrdata file (time repeats before every vector)."""
+    rows = []
+    for line in open(path):
+        fields = line.split()
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise MeasureError(f"unreadable waveform record: {line.strip()!r}") from None
+        if len(values) != 2 * columns:
+            raise MeasureError(f"waveform record with {len(values)} fields, expected {2 * columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    return rows
+
+
+def value_at(times, values, instant):
+    """Linear interpolation of a waveform at one instant inside its span."""
+    if not times[0] <= instant <= times[-1]:
+        raise MeasureError(f"instant {instant:.4g} s lies outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    t0, t1 = times[low], times[high]
+    if t1 == t0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (instant - t0) / (t1 - t0)
+
+
+def largest_deviation(times, values, instants, settled):
+    """Largest |v(t) - settled| over the given instants, with the instant where it occurs."""
+    if not instants:
+        raise MeasureError("no instants to read")
+    worst, where = -1.0, None
+    for instant in instants:
+        deviation = abs(value_at(times, values, instant) - settled)
+        if deviation > worst:
+            worst, where = deviation, instant
+    return worst, where
+
+
+def average_current(times, currents, start, stop):
+    """Mean of a current over [start, stop] by trapezoids on the simulator's own time points."""
+    if not times or times[0] > start or times[-1] < stop or stop <= start:
+        raise MeasureError("the current record does not cover the averaging window")
+    area = 0.0
+    for (t0, i0), (t1, i1) in zip(zip(times, currents), zip(times[1:], currents[1:])):
+        low, high = max(t0, start), min(t1, stop)
+        if high <= low:
+            continue
+        slope = (i1 - i0) / (t1 - t0)
+        area += 0.5 * ((i0 + slope * (low - t0)) + (i0 + slope * (high - t0))) * (high - low)
+    return area / (stop - start)

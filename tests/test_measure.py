@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
 import measure  # noqa: E402
-from elements import BITS, MSBS, NAMES, SIDES, nominal_units  # noqa: E402
+from elements import BITS, MSBS, NAMES, SIDES, nominal_units, trim_mid  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -57,12 +57,19 @@ def test_dc_error_needs_the_zero_input():
 # Trim rule
 
 def test_trim_code_rounds_and_clamps():
-    assert measure.trim_code(8) == 12      # +1.0 LSB heavy: four 0.25 LSB steps off
-    assert measure.trim_code(-8) == 20
-    assert measure.trim_code(3) == 14      # 1.5 steps rounds away from zero
-    assert measure.trim_code(-3) == 18
-    assert measure.trim_code(100) == 0
-    assert measure.trim_code(-100) == 31
+    assert measure.trim_code(8, 5) == 12      # +1.0 LSB heavy: four 0.25 LSB steps off
+    assert measure.trim_code(-8, 5) == 20
+    assert measure.trim_code(3, 8) == 14      # 1.5 steps rounds away from zero
+    assert measure.trim_code(-3, 8) == 18
+    assert measure.trim_code(100, 7) == 0
+    assert measure.trim_code(-100, 7) == 31
+
+
+def test_trim_code_of_the_six_bit_msb():
+    assert measure.trim_code(8, 9) == 28      # mid-code 32
+    assert measure.trim_code(-5, 9) == 35
+    assert measure.trim_code(-100, 9) == 63
+    assert measure.trim_code(200, 9) == 0
 
 
 # Charge-sharing weights and test-mode error
@@ -75,17 +82,17 @@ def synthetic_weights(heavy_msb=None, extra_u=0.0, side="P"):
             units = nominal_units(name)
             on_msb_node = name in BITS and int(name[1:]) >= 5
             weights[s][name] = units * (32.0 if on_msb_node else 1.0)
-    # trims at mid-code carry 8u, which an ideal array needs nowhere: take it off the MSB bit
+    # trims at mid-code carry 8u (16u on MSB 9), which an ideal array needs nowhere: take it off the MSB
     for s in SIDES:
         for msb in MSBS:
-            weights[s][f"B{msb}"] -= 8.0
+            weights[s][f"B{msb}"] -= 0.5 * trim_mid(msb)
     if heavy_msb is not None:
         weights[side][f"B{heavy_msb}"] += extra_u
     return weights
 
 
-def flat_trims(code=16):
-    return {s: [code] * 5 for s in SIDES}
+def flat_trims():
+    return {s: [trim_mid(msb) for msb in MSBS] for s in SIDES}
 
 
 def test_weight_error_of_an_ideal_array_is_zero():
@@ -110,8 +117,20 @@ def test_lower_trims_count_against_the_msb():
     assert measure.weight_error_lsb(weights, trims, "P", 6) == pytest.approx(-1.0, rel=0.02)
 
 
+def test_weight_error_tests_the_msb_at_mid_code_whatever_its_final_trim():
+    # MSB 8 is 3u light at mid-code; its written trim (here 22) must not enter its own error
+    weights = synthetic_weights(heavy_msb=8, extra_u=-3.0)
+    trims = flat_trims()
+    trims["P"][3] = 22
+    assert measure.weight_error_lsb(weights, trims, "P", 8) == pytest.approx(-1.5, rel=0.02)
+    # but MSB 9 sees MSB 8's written trim below it: 6 trim steps of 0.5u more than mid-code
+    assert measure.weight_error_lsb(weights, trims, "P", 9) == pytest.approx((3.0 - 3.0) / 2, abs=0.02)
+    trims["P"][3] = 10
+    assert measure.weight_error_lsb(weights, trims, "P", 9) == pytest.approx((3.0 + 3.0) / 2, rel=0.02)
+
+
 def words_for(errors):
-    return [{"side": s, "msb": m, "err": e, "trim": measure.trim_code(e), "t_ns": 0.0}
+    return [{"side": s, "msb": m, "err": e, "trim": measure.trim_code(e, m), "t_ns": 0.0}
             for (s, m), e in errors.items()]
 
 
@@ -150,8 +169,21 @@ def test_parse_steps_reads_weights_and_rejects_gaps():
 def test_parse_records_reads_a_full_log():
     records = measure.parse_records((CASES / "calib_records.log").read_text())
     assert len(records["words"]) == 10
-    assert records["trims"]["P"] == [15, 14, 12, 8, 0]
+    assert records["trims"]["P"] == [15, 14, 12, 8, 12]
+    assert records["trims"]["N"][4] == 35
     assert [c["n"] for c in records["codes"]] == list(range(8))
+    assert records["before"]["code"] == 509
+    assert records["codes"][3]["t_sample_ns"] == pytest.approx(records["codes"][3]["t_ns"] - 1375.0)
+    assert len(records["samples"]) == 1 + 20 + 8
+
+
+def test_parse_records_needs_the_conversion_before_trim():
+    lines = (CASES / "calib_records.log").read_text().splitlines()
+    with pytest.raises(MeasureError):
+        measure.parse_records("\n".join(line for line in lines if "before" not in line))
+    doubled = [lines[2]] + lines
+    with pytest.raises(MeasureError):
+        measure.parse_records("\n".join(doubled))
 
 
 def test_parse_records_rejects_a_garbled_line():
@@ -186,3 +218,64 @@ def test_log_allows_a_short_time_reversal_only():
         measure.check_simulation_log(" Reference value :  1e-06\rError: no such vector vdiff", "deck")
     with pytest.raises(MeasureError):
         measure.check_simulation_log(" Reference value :  3e-05calib: error tester late", "deck")
+
+
+# Supply current and VCMT deviation
+
+def test_average_current_known_answer():
+    # 10 uA for the first half of the window and 30 uA for the second: 20 uA
+    times = [0.0, 1e-6, 1e-6, 2e-6, 3e-6]
+    currents = [10e-6, 10e-6, 30e-6, 30e-6, 99e-6]
+    assert measure.average_current(times, currents, 0.0, 2e-6) == pytest.approx(20e-6, rel=1e-9)
+    # a window cut inside a ramp: the ramp from 30 to 99 uA over [2, 3] us, read over [2, 2.5] us
+    assert measure.average_current(times, currents, 2e-6, 2.5e-6) == pytest.approx((30 + 64.5) / 2 * 1e-6)
+
+
+def test_average_current_needs_the_whole_window():
+    with pytest.raises(MeasureError):
+        measure.average_current([0.0, 1e-6], [1.0, 1.0], 0.0, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.average_current([], [], 0.0, 1e-6)
+
+
+def test_largest_deviation_interpolates_and_picks_the_worst_in_both_orders():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.500, 0.490, 0.503, 0.500]
+    worst, where = measure.largest_deviation(times, values, [0.5, 1.5, 2.5], 0.5)
+    assert worst == pytest.approx(0.005)        # halfway down to 0.490
+    assert where == 0.5
+    again, where_again = measure.largest_deviation(times, values, [2.5, 1.5, 0.5], 0.5)
+    assert again == pytest.approx(worst) and where_again == where
+    # a rise reads as large as a fall of the same size
+    up, _ = measure.largest_deviation(times, [0.5, 0.51, 0.5, 0.5], [1.0], 0.5)
+    down, _ = measure.largest_deviation(times, [0.5, 0.49, 0.5, 0.5], [1.0], 0.5)
+    assert up == pytest.approx(down) == pytest.approx(0.01)
+
+
+def test_largest_deviation_rejects_an_instant_off_the_record():
+    with pytest.raises(MeasureError):
+        measure.largest_deviation([0.0, 1.0], [0.5, 0.5], [1.5], 0.5)
+    with pytest.raises(MeasureError):
+        measure.largest_deviation([0.0, 1.0], [0.5, 0.5], [], 0.5)
+
+
+def test_read_columns_rejects_a_garbled_record(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.0 1.0 0.0 0.5\n 1e-9 2.0 1e-9 0.49\n")
+    assert measure.read_columns(good, 2)[1][3] == pytest.approx(0.49)
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" 0.0 1.0 0.0 0.5\n 1e-9 nan? 1e-9 0.49\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(bad, 2)
+    short = tmp_path / "short.txt"
+    short.write_text(" 0.0 1.0\n 1e-9 2.0\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(short, 2)
+
+
+def test_parse_named_needs_exactly_one_value():
+    assert measure.parse_named("x\nvcmt_settled        =  4.99876e-01\n", "vcmt_settled") == pytest.approx(0.499876)
+    with pytest.raises(MeasureError):
+        measure.parse_named("vcmt_settled = 0.5\nvcmt_settled = 0.4\n", "vcmt_settled")
+    with pytest.raises(MeasureError):
+        measure.parse_named("nothing here\n", "vcmt_settled")

@@ -7,6 +7,8 @@ module tb_sar_logic;
   localparam int TERM = 10;
   localparam int HALF = 11;
   localparam int TRIM_BASE = 12;
+  localparam int ELEMENTS = 38;
+  localparam int WORD_CYCLES = 22;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -14,12 +16,12 @@ module tb_sar_logic;
   logic       test_en = 1'b0;
   logic       test_side = 1'b0;
   logic [2:0] test_sel = 3'd0;
-  logic [4:0] trim_p [5:9];
-  logic [4:0] trim_n [5:9];
+  logic [5:0] trim_p [5:9];
+  logic [5:0] trim_n [5:9];
 
-  logic        tps, cmp_clk, smp;
-  logic [24:0] smp_trimp, smp_trimn;
-  logic [36:0] up_p, dn_p, up_n, dn_n;
+  logic        tps, tps_lsb, cmp_clk, smp;
+  logic [25:0] smp_trimp, smp_trimn;
+  logic [37:0] up_p, dn_p, up_n, dn_n;
   logic [9:0]  code;
   logic        code_valid;
   logic [7:0]  err;
@@ -27,9 +29,11 @@ module tb_sar_logic;
 
   sar_logic dut (
     .clk, .rst_n, .cmp, .test_en, .test_side, .test_sel,
-    .trimp5(trim_p[5]), .trimp6(trim_p[6]), .trimp7(trim_p[7]), .trimp8(trim_p[8]), .trimp9(trim_p[9]),
-    .trimn5(trim_n[5]), .trimn6(trim_n[6]), .trimn7(trim_n[7]), .trimn8(trim_n[8]), .trimn9(trim_n[9]),
-    .tps, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
+    .trimp5(trim_p[5][4:0]), .trimp6(trim_p[6][4:0]), .trimp7(trim_p[7][4:0]), .trimp8(trim_p[8][4:0]),
+    .trimp9(trim_p[9]),
+    .trimn5(trim_n[5][4:0]), .trimn6(trim_n[6][4:0]), .trimn7(trim_n[7][4:0]), .trimn8(trim_n[8][4:0]),
+    .trimn9(trim_n[9]),
+    .tps, .tps_lsb, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
     .code, .code_valid, .err, .err_valid
   );
 
@@ -50,28 +54,45 @@ module tb_sar_logic;
   endtask
 
   // Behavioural array, weights in u and plate voltages in units of VREF
-  real weight_p [0:36];
-  real weight_n [0:36];
-  real start_p [0:36];
-  real start_n [0:36];
+  real weight_p [0:ELEMENTS-1];
+  real weight_n [0:ELEMENTS-1];
+  real start_p [0:ELEMENTS-1];
+  real start_n [0:ELEMENTS-1];
   real error_p [5:9];
   real error_n [5:9];
   real offset = 0.0;
   real vin_p = 0.5;
   real vin_n = 0.5;
 
-  // MSB k sits 8u (its mid-code trim) below the sum beneath it, plus the chosen error in LSB (2u)
+  function automatic int width(input int k);
+    return k == 9 ? 6 : 5;
+  endfunction
+
+  function automatic int mid(input int k);
+    return k == 9 ? 32 : 16;
+  endfunction
+
+  function automatic int top(input int k);
+    return k == 9 ? 63 : 31;
+  endfunction
+
+  function automatic int trim_element(input int k, input int j);
+    return TRIM_BASE + 5*(k-5) + j;
+  endfunction
+
+  // MSB k sits its mid-code trim (8u, or 16u on MSB 9) below the sum beneath it, plus the chosen error
+  // in LSB (2u)
   task automatic build_array();
     for (int i = 0; i < 5; i++) begin
       weight_p[i] = 2.0 ** i;
       weight_n[i] = 2.0 ** i;
     end
     for (int k = 5; k < 10; k++) begin
-      weight_p[k] = 32.0 * 2.0 ** (k - 5) - 8.0 + 2.0 * error_p[k];
-      weight_n[k] = 32.0 * 2.0 ** (k - 5) - 8.0 + 2.0 * error_n[k];
-      for (int j = 0; j < 5; j++) begin
-        weight_p[TRIM_BASE + 5*(k-5) + j] = 0.5 * 2.0 ** j;
-        weight_n[TRIM_BASE + 5*(k-5) + j] = 0.5 * 2.0 ** j;
+      weight_p[k] = 32.0 * 2.0 ** (k - 5) - 0.5 * mid(k) + 2.0 * error_p[k];
+      weight_n[k] = 32.0 * 2.0 ** (k - 5) - 0.5 * mid(k) + 2.0 * error_n[k];
+      for (int j = 0; j < width(k); j++) begin
+        weight_p[trim_element(k, j)] = 0.5 * 2.0 ** j;
+        weight_n[trim_element(k, j)] = 0.5 * 2.0 ** j;
       end
     end
     weight_p[TERM] = 1.0;
@@ -101,7 +122,7 @@ module tb_sar_logic;
 
   function automatic real top_difference();
     real sum = 0.0;
-    for (int i = 0; i < 37; i++) begin
+    for (int i = 0; i < ELEMENTS; i++) begin
       sum += weight_p[i] * (plate(1'b0, i) - start_p[i]);
       sum -= weight_n[i] * (plate(1'b1, i) - start_n[i]);
     end
@@ -110,7 +131,7 @@ module tb_sar_logic;
 
   // Top plates float from the falling edge of TPS
   always @(negedge tps) begin
-    for (int i = 0; i < 37; i++) begin
+    for (int i = 0; i < ELEMENTS; i++) begin
       start_p[i] = plate(1'b0, i);
       start_n[i] = plate(1'b1, i);
     end
@@ -125,9 +146,14 @@ module tb_sar_logic;
 
   // Driver and sampling rules, checked mid-cycle
   always @(negedge clk) begin
-    if (rst_n === 1'b1) begin
+    if (rst_n === 1'b1 && dut.drive_hold) begin
+      if (!(&up_p && &up_n && !(|dn_p) && !(|dn_n))) begin
+        rule_errors++;
+        $display("FAIL at %0.1f ns: a driver is on while the drivers are held off", $realtime);
+      end
+    end else if (rst_n === 1'b1) begin
       for (int side = 0; side < 2; side++) begin
-        for (int i = 0; i < 37; i++) begin
+        for (int i = 0; i < ELEMENTS; i++) begin
           logic s, up, dn;
           s  = sampling(side[0], i);
           up = side ? up_n[i] : up_p[i];
@@ -148,6 +174,38 @@ module tb_sar_logic;
         rule_errors++;
         $display("FAIL at %0.1f ns: H not at ground outside test mode", $realtime);
       end
+    end
+  end
+
+  // After a word drops SMP during tracking, every driver stays off for half a cycle
+  int hold_errors = 0;
+  int hold_events = 0;
+
+  always @(negedge smp) begin
+    #1;
+    if (rst_n === 1'b1 && dut.in_word) begin
+      hold_events++;
+      if (!(&up_p && &up_n && !(|dn_p) && !(|dn_n))) begin
+        hold_errors++;
+        $display("FAIL at %0.1f ns: a driver takes its plate as SMP falls at a word's start", $realtime);
+      end
+    end
+  end
+
+  // The LSB nodes reset with the top plates, except in frame B, where only the top plates reset
+  int lsb_reset_errors = 0;
+
+  always @(clk) begin
+    #1;
+    if (rst_n === 1'b1) begin
+      if (clk && dut.in_word && dut.cycle == 5'(dut.B_RESET)) begin
+        if (!(tps === 1'b1 && tps_lsb === 1'b0))
+          lsb_reset_errors++;
+      end else if (tps_lsb !== tps) begin
+        lsb_reset_errors++;
+      end
+      if (lsb_reset_errors == 1)
+        $display("FAIL at %0.1f ns: tps_lsb %b against tps %b", $realtime, tps_lsb, tps);
     end
   end
 
@@ -186,9 +244,9 @@ module tb_sar_logic;
     width = $realtime - tps_rise;
     if (clk !== 1'b0)
       shape_error("tps falls off the falling clock edge");
-    if (dut.in_word && dut.cycle == 4'd8 && width != PERIOD / 2)
+    if (dut.in_word && dut.cycle == 5'(dut.B_RESET) && width != PERIOD / 2)
       shape_error($sformatf("frame B reset lasts %0.1f ns", width));
-    if (dut.in_word && dut.cycle == 4'd1 && width < 1.5 * PERIOD)
+    if (dut.in_word && dut.cycle == 5'(dut.WORD_RESET - 1) && width < (dut.WORD_RESET - 0.5) * PERIOD)
       shape_error($sformatf("frame A reset lasts %0.1f ns", width));
     if (!dut.in_word && width < 2.5 * PERIOD)
       shape_error($sformatf("tracking lasts %0.1f ns", width));
@@ -199,25 +257,26 @@ module tb_sar_logic;
 
   initial verbose = $test$plusargs("verbose");
 
-  function automatic int trim_from_err(input int value);
+  function automatic int trim_from_err(input int k, input int value);
     int rounded, trim;
     rounded = value >= 0 ? (value + 1) / 2 : -((1 - value) / 2);
-    trim = 16 - rounded;
-    return trim < 0 ? 0 : (trim > 31 ? 31 : trim);
+    trim = mid(k) - rounded;
+    return trim < 0 ? 0 : (trim > top(k) ? top(k) : trim);
   endfunction
 
   // Weight of MSB k with its trim at mid-code minus everything below it, with the present trims
   function automatic real mid_error(input logic side, input int k);
     real heavy, light;
-    heavy = side ? weight_n[k] + weight_n[TRIM_BASE + 5*(k-5) + 4] : weight_p[k] + weight_p[TRIM_BASE + 5*(k-5) + 4];
+    heavy = side ? weight_n[k] + weight_n[trim_element(k, width(k) - 1)]
+                 : weight_p[k] + weight_p[trim_element(k, width(k) - 1)];
     light = 0.0;
     for (int i = 0; i < k; i++)
       light += side ? weight_n[i] : weight_p[i];
     light += side ? weight_n[TERM] : weight_p[TERM];
     for (int m = 5; m < k; m++)
-      for (int j = 0; j < 5; j++)
+      for (int j = 0; j < width(m); j++)
         if (side ? trim_n[m][j] : trim_p[m][j])
-          light += side ? weight_n[TRIM_BASE + 5*(m-5) + j] : weight_p[TRIM_BASE + 5*(m-5) + j];
+          light += side ? weight_n[trim_element(m, j)] : weight_p[trim_element(m, j)];
     return heavy - light;
   endfunction
 
@@ -245,7 +304,7 @@ module tb_sar_logic;
       check(value == int'(expected), label);
     else
       check(value - expected <= 1.0 && expected - value <= 1.0, label);
-    check(residue_a > 0 && residue_a < 63 && residue_b > 0 && residue_b < 63,
+    check(residue_a > 0 && residue_a < 127 && residue_b > 0 && residue_b < 127,
           $sformatf("%s residue codes %0d and %0d saturate", label, residue_a, residue_b));
   endtask
 
@@ -268,13 +327,13 @@ module tb_sar_logic;
     for (int side = 0; side < 2; side++) begin
       for (int k = 5; k < 10; k++) begin
         run_word(side[0], k, 0, value);
-        trim = trim_from_err(value);
-        if (side) trim_n[k] = 5'(trim);
-        else      trim_p[k] = 5'(trim);
-        residual = mid_error(side[0], k) - 0.5 * (16 - trim);
+        trim = trim_from_err(k, value);
+        if (side) trim_n[k] = 6'(trim);
+        else      trim_p[k] = 6'(trim);
+        residual = mid_error(side[0], k) - 0.5 * (mid(k) - trim);
         error = side ? error_n[k] : error_p[k];
         if (exact)
-          check(trim == 16 - int'(4.0 * error) && residual == 0.0,
+          check(trim == mid(k) - int'(4.0 * error) && residual == 0.0,
                 $sformatf("side %0d MSB %0d trim %0d for an error of %0.2f LSB", side, k, trim, error));
         else
           check(residual <= 0.5 && residual >= -0.5,
@@ -321,8 +380,8 @@ module tb_sar_logic;
     offset = comparator_offset;
     build_array();
     for (int k = 5; k < 10; k++) begin
-      trim_p[k] = 5'd16;
-      trim_n[k] = 5'd16;
+      trim_p[k] = 6'(mid(k));
+      trim_n[k] = 6'(mid(k));
     end
     vin_p = 0.5;
     vin_n = 0.5;
@@ -332,11 +391,11 @@ module tb_sar_logic;
   // Cases
   initial begin
     int value, first, second, cycles;
-    logic [220:0] outputs;
+    logic [227:0] outputs;
 
     for (int k = 5; k < 10; k++) begin
-      trim_p[k] = 5'd16;
-      trim_n[k] = 5'd16;
+      trim_p[k] = 6'(mid(k));
+      trim_n[k] = 6'(mid(k));
       error_p[k] = 0.0;
       error_n[k] = 0.0;
     end
@@ -346,19 +405,18 @@ module tb_sar_logic;
     rst_n = 1'b1;
     #10 rst_n = 1'b0;
     #1;
-    outputs = {tps, cmp_clk, smp, smp_trimp, smp_trimn, up_p, dn_p, up_n, dn_n, code, code_valid, err, err_valid};
+    outputs = {tps, tps_lsb, cmp_clk, smp, smp_trimp, smp_trimn, up_p, dn_p, up_n, dn_n, code, code_valid, err, err_valid};
     check(!$isunknown(outputs), "unknown output after reset");
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
 
-    // Array bias alone gives trims 1, 2, 4, 8 and 16
-    for (int k = 5; k < 10; k++) begin
-      error_p[k] = 4.0 - 0.25 * 2.0 ** (k - 5);
+    // Array bias alone gives trims 2, 4, 8, 16 and 31
+    error_p[5] = 3.5;  error_p[6] = 3.0;  error_p[7] = 2.0;  error_p[8] = 0.0;  error_p[9] = 0.25;
+    for (int k = 5; k < 10; k++)
       error_n[k] = error_p[k];
-    end
     start_case("bias", 0.0);
     calibrate(1'b1);
-    check(trim_p[5] == 1 && trim_p[6] == 2 && trim_p[7] == 4 && trim_p[8] == 8 && trim_p[9] == 16,
+    check(trim_p[5] == 2 && trim_p[6] == 4 && trim_p[7] == 8 && trim_p[8] == 16 && trim_p[9] == 31,
           "bias trims on P");
     check_conversions(1'b1);
 
@@ -367,7 +425,7 @@ module tb_sar_logic;
     error_n[5] = -1.0; error_n[6] = 1.0;  error_n[7] = -1.0; error_n[8] = 1.0;  error_n[9] = -1.0;
     start_case("known", 0.0);
     calibrate(1'b1);
-    check(trim_p[5] == 12 && trim_n[5] == 20 && trim_p[9] == 12 && trim_n[9] == 20, "known-answer trims");
+    check(trim_p[5] == 12 && trim_n[5] == 20 && trim_p[9] == 28 && trim_n[9] == 36, "known-answer trims");
     check_conversions(1'b1);
 
     // A second request in mid-word runs after the first, with its own selection
@@ -391,8 +449,9 @@ module tb_sar_logic;
     second = $signed(err);
     test_en = 1'b0;
     check(first == 8, $sformatf("first word of a toggled request gives %0d, expected 8", first));
-    check(cycles == 16 && second == -8,
-          $sformatf("second word gives %0d after %0d cycles, expected -8 after 16", second, cycles));
+    check(cycles == WORD_CYCLES && second == -8,
+          $sformatf("second word gives %0d after %0d cycles, expected -8 after %0d", second, cycles,
+                    WORD_CYCLES));
 
     // Words started at every phase of a conversion
     for (int delay = 0; delay < 16; delay++) begin
@@ -408,9 +467,9 @@ module tb_sar_logic;
     calibrate(1'b1);
     check_conversions(1'b1);
 
-    // Offset of -5u, errors at the ends of the trim range
-    error_p[5] = -3.75; error_p[6] = 3.75; error_p[7] = -0.75; error_p[8] = 1.25; error_p[9] = -3.0;
-    error_n[5] = 2.0;   error_n[6] = -2.25; error_n[7] = 3.5;  error_n[8] = -1.0; error_n[9] = 0.5;
+    // Offset of -5u, errors at the ends of the trim ranges
+    error_p[5] = -3.75; error_p[6] = 3.75; error_p[7] = -0.75; error_p[8] = 1.25; error_p[9] = -7.75;
+    error_n[5] = 2.0;   error_n[6] = -2.25; error_n[7] = 3.5;  error_n[8] = -1.0; error_n[9] = 8.0;
     start_case("offset -5u", -5.0);
     calibrate(1'b1);
     check_conversions(1'b1);
@@ -424,6 +483,9 @@ module tb_sar_logic;
 
     check(rule_errors == 0, $sformatf("%0d driver or sampling rule violations", rule_errors));
     check(shape_errors == 0, $sformatf("%0d cmp_clk or tps shape errors", shape_errors));
+    check(lsb_reset_errors == 0, $sformatf("%0d cycles with tps_lsb out of step", lsb_reset_errors));
+    check(hold_events > 0 && hold_errors == 0,
+          $sformatf("%0d of %0d word starts during tracking drove a plate at once", hold_errors, hold_events));
 
     $display("tb_sar_logic: %0d passed, %0d failed", passed, failed);
     $finish;
