@@ -7,9 +7,9 @@ BUILD := build
 RTL := rtl/sar_logic.sv
 CALIB_TOP := benches/calib_top.sv
 
-.PHONY: all netlists rtl test signoff check demo sampler-corners clean
+.PHONY: all netlists rtl layout test signoff check demo sampler-corners crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists:
 	$(PYTHON) scripts/gen_adc_core.py --check
@@ -25,12 +25,29 @@ $(BUILD)/sar_logic.vvp: $(RTL) tests/rtl/tb_sar_logic.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# drawn blocks, written by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := cdac comparator
+
+layout: $(foreach cell,$(LAYOUTS),$(BUILD)/layout/$(cell).gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	test -s $@
+
 # unit tests of the measurement code and the logic
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' own configurations run beside the converter's, on one core each
 signoff: all
-	signoff run $(CONFIG)
+	signoff run signoff/cdac.toml -j 1 > $(BUILD)/signoff.cdac.log 2>&1 & cdac=$$!; \
+	signoff run signoff/comparator.toml -j 1 > $(BUILD)/signoff.comparator.log 2>&1 & comparator=$$!; \
+	signoff run $(CONFIG) -j 8; main=$$?; \
+	wait $$cdac; cdac_status=$$?; wait $$comparator; comparator_status=$$?; \
+	cat $(BUILD)/signoff.cdac.log $(BUILD)/signoff.comparator.log; \
+	test $$main -eq 0 && test $$cdac_status -eq 0 && test $$comparator_status -eq 0
 
 # the README's test command
 check: test signoff
@@ -45,6 +62,24 @@ demo: all
 # the sampler's Ron C and reset error at the three corners, outside CI
 sampler-corners: all
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) sampler --corner $$corner || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md), then calib
+# at the crossing that CROSSING_CALIB names
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_low sf_cold_low fs_cold_low sf_hot_high fs_hot_high \
+	ss_cold_rclow ff_hot_rchigh
+CROSSING_BENCHES := sampler sampler_wells comp cdac_weights
+CROSSING_CALIB ?= ss_hot_low
+JOBS ?= 4
+
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	printf '%s\n' $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(c):$(b))) | \
+	  xargs -P $(JOBS) -I{} sh -c 'c=$${1%%:*}; b=$${1##*:}; \
+	    signoff sim crossings/crossings.toml $$b --corner $$c --out $(BUILD)/crossings/$$c.$$b \
+	    > $(BUILD)/crossings/$$c.$$b.log 2>&1 || echo "failed: $$c $$b"' _ {}
+	signoff sim crossings/crossings.toml calib --corner $(CROSSING_CALIB) --out $(BUILD)/crossings/calib \
+	  > $(BUILD)/crossings/calib.log 2>&1 || echo "failed: calib $(CROSSING_CALIB)"
+	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -10,12 +11,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
 from elements import NAMES, SIDES, gates, logic_outputs, plates, trim_enables  # noqa: E402
-from gen_adc_core import WIRES  # noqa: E402
+from gen_adc_core import SAMPLER_LOADS, WIRES  # noqa: E402
 
 CYCLE_NS = 125.0
-MEAS_CYCLE = 216   # the ten words end near cycle 202
-CONVERSIONS = 8
-INPUTS = [0.0, 0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]   # the first conversion settles the array
+MEAS_CYCLE = 296   # the conversion before trim and the ten words end near cycle 290
+CONVERSIONS = 7
+INPUTS = [0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]
 INPUT_CM = 0.6
 SOURCE_OHMS = 500
 IBIAS_AMPS = 10e-6
@@ -23,10 +24,12 @@ STEP_SLOT_NS = 40.0
 # A small step keeps the top plates near VCMT, where the test mode and every decision take place; a full
 # VREF step moves TOPP by 0.47 V and reads the comparator's input capacitance far from its working point.
 STEP_VOLTS = 0.1
-# The tester records a code half a cycle after it is registered in cycle 13, so the record lies 12.5
-# cycles after its slot starts and 10 cycles after the sampling instant (falling edge of cycle 2).
-SLOT_TO_CODE_CYCLES = 12.5
-SAMPLE_TO_CODE_CYCLES = 10.0
+SLOT_CYCLES = 16
+# The first slot after the restart tracks for five extra cycles, and the inputs follow it
+PRETRACK_CYCLES = 5
+# The converter's own time step may grow to 5 ns between clock edges. A 1 ns cap took 1.4 times as long,
+# and flipped only a test word that sat on a tie between two counts.
+MAX_STEP_NS = 5
 
 
 class BenchError(Exception):
@@ -77,6 +80,7 @@ def charge_sharing_deck(env):
         f"vinp VINP 0 {INPUT_CM}",
         f"vinn VINN 0 {INPUT_CM}",
         f"vtps TPS 0 PWL(0 {vdd} 200n {vdd} 201n 0)",
+        f"vtpsl TPSL 0 PWL(0 {vdd} 200n {vdd} 201n 0)",
         "vsmp SMP 0 0",
         "vclk CMPCLK 0 0",
     ]
@@ -96,8 +100,9 @@ def charge_sharing_deck(env):
     stop = 400.0 + len(order) * STEP_SLOT_NS
     lines += [
         "xcdac TOPP TOPN LSBP LSBN " + " ".join(plates("P") + plates("N")) + " 0 cdac",
-        "xsampler VINP VINN VCMT TPS SMP " + " ".join(trim_enables("P") + trim_enables("N"))
-        + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False)) + " AVDD 0 sampler",
+        "xsampler VINP VINN VCMT TPS TPSL SMP " + " ".join(trim_enables("P") + trim_enables("N"))
+        + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False) + SAMPLER_LOADS)
+        + " AVDD 0 sampler",
         "xcomparator TOPP TOPN CMPCLK CMPP CMPN IB AVDD 0 comparator",
         "xbias IBIAS AREF VCMT IB AVDD 0 bias",
         "ccmpp CMPP 0 5f",
@@ -107,6 +112,7 @@ def charge_sharing_deck(env):
         "set num_threads=1",
         f"tran 0.5n {stop}n",
         "let vdiff = v(TOPP) - v(TOPN)",
+        "meas tran vcmt_settled find v(VCMT) at=390n",
         *measures,
         ".endc",
         ".end",
@@ -119,9 +125,9 @@ def charge_sharing_deck(env):
 def input_pwl(polarity):
     """Differential DC inputs, changed halfway through the conversion before the one that samples them."""
     points = [(0.0, INPUT_CM)]
-    start = MEAS_CYCLE * CYCLE_NS
+    start = (MEAS_CYCLE + PRETRACK_CYCLES) * CYCLE_NS
     for n, volts in enumerate(INPUTS):
-        change = start + (n - 0.5) * 16 * CYCLE_NS
+        change = start + (n - 0.5) * SLOT_CYCLES * CYCLE_NS
         level = INPUT_CM + polarity * volts / 2
         points.append((change, points[-1][1]))
         points.append((change + 5.0, level))
@@ -142,7 +148,7 @@ def converter_deck(env, vvp):
     vdd, vref = env["vdd"], env["vref"]
     outputs = logic_outputs()
     digital = [f"d_{name.lower()}" for name in outputs]
-    stop = (MEAS_CYCLE + (CONVERSIONS + 0.5) * 16) * CYCLE_NS
+    stop = (MEAS_CYCLE + PRETRACK_CYCLES + (CONVERSIONS + 0.5) * SLOT_CYCLES) * CYCLE_NS
     lines = [
         "* ciel-probe calib bench, whole converter with sar_logic in d_cosim",
         f".include {env['header']}",
@@ -179,7 +185,7 @@ def converter_deck(env, vvp):
         "alogic [d_clk d_cmp] [" + " ".join(digital) + "] logic",
         *bridges(digital, outputs),
         "",
-        "xcore VINP VINN AREF IBIAS AVDD 0 TPS CMPCLK SMP "
+        "xcore VINP VINN AREF IBIAS AVDD 0 TPS TPSL CMPCLK SMP "
         + " ".join(trim_enables("P") + trim_enables("N"))
         + " " + " ".join(gates("U", "P") + gates("D", "P") + gates("U", "N") + gates("D", "N"))
         + " CMPP CMPN adc_core",
@@ -189,49 +195,30 @@ def converter_deck(env, vvp):
         "",
         ".control",
         "set num_threads=1",
-        "save i(vdd) i(vref)",
-        f"tran 1n {stop:.1f}n",
+        # ngspice cuts trtol from 7 to 1 when XSPICE devices are present; the default keeps every word and
+        # code of the 1 ns-step run and takes 0.55 of its time
+        "set xtrtol=7",
+        "save i(vdd) i(vref) v(xcore.vcmt)",
+        f"tran 1n {stop:.1f}n 0 {MAX_STEP_NS}n",
         "let supply = -i(vdd) - i(vref)",
-        "wrdata supply.txt supply",
+        "wrdata waveforms.txt supply v(xcore.vcmt)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def average_current(path, start_ns, stop_ns):
-    """Mean of I(VDD) + I(VREF) over [start, stop] by trapezoids."""
-    times, totals = [], []
-    for line in pathlib.Path(path).read_text().splitlines():
-        fields = line.split()
-        try:
-            time, total = float(fields[0]), float(fields[1])
-        except (IndexError, ValueError):
-            raise BenchError(f"unreadable supply record: {line!r}") from None
-        times.append(time)
-        totals.append(total)
-    start, stop = start_ns * 1e-9, stop_ns * 1e-9
-    if not times or times[0] > start or times[-1] < stop:
-        raise BenchError("supply current record does not cover the conversions")
-    area = 0.0
-    for (t0, i0), (t1, i1) in zip(zip(times, totals), zip(times[1:], totals[1:])):
-        lo, hi = max(t0, start), min(t1, stop)
-        if hi <= lo:
-            continue
-        slope = (i1 - i0) / (t1 - t0)
-        area += 0.5 * ((i0 + slope * (lo - t0)) + (i0 + slope * (hi - t0))) * (hi - lo)
-    return area / (stop - start)
-
-
-def check_schedule(codes):
+def check_schedule(codes, before):
     """Every code must come from a sample taken after its input settled and before the next change."""
     if [c["n"] for c in codes] != list(range(CONVERSIONS)):
         raise BenchError(f"expected {CONVERSIONS} codes, got {[c['n'] for c in codes]}")
-    start = MEAS_CYCLE * CYCLE_NS
+    start = (MEAS_CYCLE + PRETRACK_CYCLES) * CYCLE_NS
+    if before["t_sample_ns"] >= start - 0.5 * SLOT_CYCLES * CYCLE_NS:
+        raise BenchError("the conversion before trim sampled after the input left 0 V")
     for code in codes:
-        sample = code["t_ns"] - SAMPLE_TO_CODE_CYCLES * CYCLE_NS
-        settled = start + (code["n"] - 0.5) * 16 * CYCLE_NS + 300.0
-        next_change = start + (code["n"] + 0.5) * 16 * CYCLE_NS
+        sample = code["t_sample_ns"]
+        settled = start + (code["n"] - 0.5) * SLOT_CYCLES * CYCLE_NS + 300.0
+        next_change = start + (code["n"] + 0.5) * SLOT_CYCLES * CYCLE_NS
         if not settled <= sample < next_change:
             raise BenchError(f"conversion {code['n']} sampled at {sample:.0f} ns, outside its input")
 
@@ -242,41 +229,57 @@ def main():
 
     vvp = work / "calib_top.vvp"
     sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "benches" / "calib_top.sv"]
-    subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={MEAS_CYCLE}", "-o", str(vvp)]
+    subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={MEAS_CYCLE}",
+                    f"-Pcalib_top.CODES={CONVERSIONS}", "-o", str(vvp)]
                    + [str(s) for s in sources], check=True)
 
     cs_deck = work / "charge_sharing.spice"
     cs_deck.write_text(charge_sharing_deck(env))
     cs_text = run_ngspice(cs_deck, work / "charge_sharing.log", timeout_s=1200)
     weights = measure.parse_steps(cs_text, vstep=STEP_VOLTS)
+    vcmt_settled = measure.parse_named(cs_text, "vcmt_settled")
 
     deck = work / "converter.spice"
     deck.write_text(converter_deck(env, vvp.name))
     text = run_ngspice(deck, work / "converter.log", timeout_s=3600)
     records = measure.parse_records(text)
     trims = records["trims"]
-    check_schedule(records["codes"])
+    check_schedule(records["codes"], records["before"])
+    cpu_minutes = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
     test_error, worst_word = measure.testmode_error(records["words"], weights, trims)
-    pairs = [(volts, code["code"]) for volts, code in zip(INPUTS[1:], records["codes"][1:])]
+    pairs = [(volts, code["code"]) for volts, code in zip(INPUTS, records["codes"])]
     dc_error, offset, errors = measure.dc_code_error(pairs, env["vref"])
-    window_start = records["codes"][1]["t_ns"] - SLOT_TO_CODE_CYCLES * CYCLE_NS
-    window_stop = window_start + (CONVERSIONS - 1) * 16 * CYCLE_NS
-    supply = average_current(work / "supply.txt", window_start, window_stop)
+
+    # supply over seven whole slots from the first sampling instant after the restart
+    rows = measure.read_columns(work / "waveforms.txt", 2)
+    times = [row[0] for row in rows]
+    window_start = records["codes"][0]["t_sample_ns"] * 1e-9
+    window_stop = window_start + CONVERSIONS * SLOT_CYCLES * CYCLE_NS * 1e-9
+    supply = measure.average_current(times, [row[1] for row in rows], window_start, window_stop)
+
+    # VCMT at every sampling instant after boot, test frames and conversions both
+    instants = [t_ns * 1e-9 for t_ns in records["samples"]]
+    vcmt_dev, vcmt_where = measure.largest_deviation(times, [row[3] for row in rows], instants, vcmt_settled)
 
     print(f"dc_err_lsb = {dc_error:.4f}")
     print(f"testmode_err_lsb = {test_error:.4f}")
     print(f"analog_ua = {(supply + IBIAS_AMPS) * 1e6:.3f}")
     print(f"offset_lsb = {offset}")
+    print(f"offset_before_trim_lsb = {records['before']['code'] - measure.MID_CODE}")
+    print(f"vcmt_dev_mv = {vcmt_dev * 1e3:.3f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
     for word in records["words"]:
         tag = f"{word['side'].lower()}{word['msb']}"
         truth = measure.weight_error_lsb(weights, trims, word["side"], word["msb"])
         print(f"err_{tag}_lsb = {word['err'] / 8:.4f}")
         print(f"weight_err_{tag}_lsb = {truth:.4f}")
         print(f"trim_{tag} = {word['trim']}")
-    for volts, code, error in zip(INPUTS[2:], [c["code"] for c in records["codes"][2:]], errors):
+    for volts, code, error in zip(INPUTS[1:], [c["code"] for c in records["codes"][1:]], errors):
         print(f"# input {volts:+.2f} V: code {code}, error {error:+.3f} LSB")
     print(f"# worst test word: side {worst_word[0]}, MSB {worst_word[1]}")
+    print(f"# VCMT settled at {vcmt_settled:.4f} V, worst at {vcmt_where * 1e9:.0f} ns "
+          f"of {len(instants)} sampling instants")
 
 
 if __name__ == "__main__":

@@ -2,10 +2,11 @@
 
 // Digital side of the calib bench, sar_logic with the production tester around it
 module calib_top #(
-    parameter int MEAS_CYCLE = 240
+    parameter int MEAS_CYCLE = 240,
+    parameter int CODES = 7
 ) (
     input  logic [1:0]  in,
-    output logic [8:0]  out6,
+    output logic [15:0] out6,
     output logic [31:0] out5,
     output logic [31:0] out4,
     output logic [31:0] out3,
@@ -13,8 +14,6 @@ module calib_top #(
     output logic [31:0] out1,
     output logic [31:0] out0
 );
-
-  localparam int CODES = 8;
 
   logic clk;
   logic cmp;
@@ -28,12 +27,12 @@ module calib_top #(
   logic        test_en = 1'b0;
   logic        test_side = 1'b0;
   logic [2:0]  test_sel = 3'd0;
-  logic [4:0]  trim_p [5:9];
-  logic [4:0]  trim_n [5:9];
+  logic [5:0]  trim_p [5:9];
+  logic [5:0]  trim_n [5:9];
 
-  logic        tps, cmp_clk, smp;
-  logic [24:0] smp_trimp, smp_trimn;
-  logic [36:0] up_p, dn_p, up_n, dn_n;
+  logic        tps, tps_lsb, cmp_clk, smp;
+  logic [25:0] smp_trimp, smp_trimn;
+  logic [37:0] up_p, dn_p, up_n, dn_n;
   logic [9:0]  code;
   logic        code_valid;
   logic [7:0]  err;
@@ -43,17 +42,19 @@ module calib_top #(
 
   sar_logic logic_core (
     .clk, .rst_n, .cmp, .test_en, .test_side, .test_sel,
-    .trimp5(trim_p[5]), .trimp6(trim_p[6]), .trimp7(trim_p[7]), .trimp8(trim_p[8]), .trimp9(trim_p[9]),
-    .trimn5(trim_n[5]), .trimn6(trim_n[6]), .trimn7(trim_n[7]), .trimn8(trim_n[8]), .trimn9(trim_n[9]),
-    .tps, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
+    .trimp5(trim_p[5][4:0]), .trimp6(trim_p[6][4:0]), .trimp7(trim_p[7][4:0]), .trimp8(trim_p[8][4:0]),
+    .trimp9(trim_p[9]),
+    .trimn5(trim_n[5][4:0]), .trimn6(trim_n[6][4:0]), .trimn7(trim_n[7][4:0]), .trimn8(trim_n[8][4:0]),
+    .trimn9(trim_n[9]),
+    .tps, .tps_lsb, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
     .code, .code_valid, .err, .err_valid
   );
 
-  // The Icarus bridge handles ports of at most 32 bits, so the 201-bit output is cut into slices
-  // (out6 = out[200:192], then 32 bits a slice). The deck still lists the 201 nodes from out[200] down.
-  logic [200:0] out;
+  // The Icarus bridge handles ports of at most 32 bits, so the 208-bit output is cut into slices
+  // (out6 = out[207:192], then 32 bits a slice). The deck still lists the 208 nodes from out[207] down.
+  logic [207:0] out;
 
-  assign out = {tps, cmp_clk, smp, smp_trimp, smp_trimn, up_p, dn_p, up_n, dn_n};
+  assign out = {tps, tps_lsb, cmp_clk, smp, smp_trimp, smp_trimn, up_p, dn_p, up_n, dn_n};
   assign {out6, out5, out4, out3, out2, out1, out0} = out;
 
   // Rising clock edges since the start
@@ -69,17 +70,29 @@ module calib_top #(
     end
   end
 
-  // Trim from one word: clamp(16 - round(err / 2), 0, 31), halves rounded away from zero
-  function automatic int trim_from_err(input int value);
-    int rounded, trim;
+  // Sampling instants: TPS opens on the falling clock edge that takes each sample
+  real last_sample = 0.0;
+
+  always @(negedge tps) begin
+    last_sample = $realtime;
+    if (boot_n)
+      $display("calib: sample t_ns=%0.3f", $realtime);
+  end
+
+  // Trim from one word: clamp(mid - round(err / 2), 0, top), halves rounded away from zero. MSB 9 has
+  // six trim bits (mid-code 32), the others five (mid-code 16).
+  function automatic int trim_from_err(input int msb, input int value);
+    int rounded, trim, mid, top;
+    mid = msb == 9 ? 32 : 16;
+    top = 2 * mid - 1;
     rounded = value >= 0 ? (value + 1) / 2 : -((1 - value) / 2);
-    trim = 16 - rounded;
-    return trim < 0 ? 0 : (trim > 31 ? 31 : trim);
+    trim = mid - rounded;
+    return trim < 0 ? 0 : (trim > top ? top : trim);
   endfunction
 
+  // The selection changes while test_en is low, on the edge that ends the previous word
   task automatic run_word(input logic side, input int msb);
     int value, trim;
-    @(negedge clk);
     test_side = side;
     test_sel = 3'(msb - 5);
     @(negedge clk);
@@ -87,11 +100,11 @@ module calib_top #(
     do @(negedge clk); while (!err_valid);
     value = $signed(err);
     test_en = 1'b0;
-    trim = trim_from_err(value);
+    trim = trim_from_err(msb, value);
     if (side)
-      trim_n[msb] = 5'(trim);
+      trim_n[msb] = 6'(trim);
     else
-      trim_p[msb] = 5'(trim);
+      trim_p[msb] = 6'(trim);
     $display("calib: word side=%s msb=%0d err=%0d trim=%0d t_ns=%0.3f",
              side ? "N" : "P", msb, value, trim, $realtime);
   endtask
@@ -100,12 +113,16 @@ module calib_top #(
     // Assert the reset after time zero so that the asynchronous reset sees an edge
     #0 boot_n = 1'b0;
     for (int k = 5; k < 10; k++) begin
-      trim_p[k] = 5'd16;
-      trim_n[k] = 5'd16;
+      trim_p[k] = k == 9 ? 6'd32 : 6'd16;
+      trim_n[k] = k == 9 ? 6'd32 : 6'd16;
     end
     repeat (2) @(posedge clk);
     @(negedge clk);
     boot_n = 1'b1;
+
+    // Offset before trim: one conversion of the 0 V input with every trim at mid-code
+    do @(negedge clk); while (!code_valid);
+    $display("calib: before code=%0d t_sample_ns=%0.3f t_ns=%0.3f", code, last_sample, $realtime);
 
     // Smallest MSB first, P side then N side
     for (int side = 0; side < 2; side++)
@@ -127,7 +144,7 @@ module calib_top #(
 
       for (int n = 0; n < CODES; n++) begin
         do @(negedge clk); while (!code_valid);
-        $display("calib: code n=%0d code=%0d t_ns=%0.3f", n, code, $realtime);
+        $display("calib: code n=%0d code=%0d t_sample_ns=%0.3f t_ns=%0.3f", n, code, last_sample, $realtime);
       end
       $display("calib: done");
     end

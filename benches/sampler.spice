@@ -45,28 +45,36 @@ RU11 u11s u11 200
 RD11 d11s d11 200
 
 * converter blocks
-XSMP vinp vinn vcmt tps smp smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo
-+ lo smp smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo lo smp topp topn
-+ lsbp lsbn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt pr5_0 pr5_1 pr5_2 pr5_3 pr5_4 pr6_0 pr6_1
-+ pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0 pr9_1 pr9_2
-+ pr9_3 pr9_4 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1
-+ nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2
-+ nr9_3 nr9_4 vsup 0 sampler
+XSMP vinp vinn vcmt tps tps smp smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo
++ lo smp lo smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo lo smp lo lo lo lo lo smp lo topp
++ topn lsbp lsbn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt pr5_0 pr5_1 pr5_2 pr5_3 pr5_4 pr6_0
++ pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0 pr9_1
++ pr9_2 pr9_3 pr9_4 pr9_5 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nr5_0 nr5_1 nr5_2 nr5_3 nr5_4
++ nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0
++ nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 smph smpl tpsh tpslh body bodyb vsup 0 sampler
 XDAC topp topn lsbp lsbn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt ph pr5_0 pr5_1 pr5_2 pr5_3 pr5_4
 + pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0
-+ pr9_1 pr9_2 pr9_3 pr9_4 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nh nr5_0 nr5_1 nr5_2 nr5_3
-+ nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4
-+ nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 0 cdac
-XDRV refv 0 u10 u10 u00 u00 u10 u00 u10 u10 u00 u11 u00 hi u00 hi hi hi hi hi u10 hi hi hi hi hi u10
-+ hi hi hi hi hi u00 hi hi hi hi hi u11 d10 d10 d00 d00 d10 d00 d10 d10 d00 d11 d00 hi d00 hi hi hi
-+ hi hi d10 hi hi hi hi hi d10 hi hi hi hi hi d00 hi hi hi hi hi d11 u01 u01 u11 u11 u01 u11 u01 u01
-+ u11 u00 u00 hi u11 hi hi hi hi hi u01 hi hi hi hi hi u01 hi hi hi hi hi u11 hi hi hi hi hi u00 d01
-+ d01 d11 d11 d01 d11 d01 d01 d11 d00 d00 hi d11 hi hi hi hi hi d01 hi hi hi hi hi d01 hi hi hi hi
-+ hi d11 hi hi hi hi hi d00 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt ph pr5_0 pr5_1 pr5_2 pr5_3
-+ pr5_4 pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4
-+ pr9_0 pr9_1 pr9_2 pr9_3 pr9_4 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nh nr5_0 nr5_1 nr5_2
++ pr9_1 pr9_2 pr9_3 pr9_4 pr9_5 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nh nr5_0 nr5_1 nr5_2
 + nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3
-+ nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 refdrv
++ nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 0 cdac
+XDRV refv 0 u10 u10 u00 u00 u10 u00 u10 u10 u00 u11 u00 hi u00 hi hi hi hi hi u10 hi hi hi hi hi u10
++ hi hi hi hi hi u00 hi hi hi hi hi u11 hi d10 d10 d00 d00 d10 d00 d10 d10 d00 d11 d00 hi d00 hi hi
++ hi hi hi d10 hi hi hi hi hi d10 hi hi hi hi hi d00 hi hi hi hi hi d11 hi u01 u01 u11 u11 u01 u11
++ u01 u01 u11 u00 u00 hi u11 hi hi hi hi hi u01 hi hi hi hi hi u01 hi hi hi hi hi u11 hi hi hi hi hi
++ u00 hi d01 d01 d11 d11 d01 d11 d01 d01 d11 d00 d00 hi d11 hi hi hi hi hi d01 hi hi hi hi hi d01 hi
++ hi hi hi hi d11 hi hi hi hi hi d00 hi pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt ph pr5_0 pr5_1
++ pr5_2 pr5_3 pr5_4 pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2
++ pr8_3 pr8_4 pr9_0 pr9_1 pr9_2 pr9_3 pr9_4 pr9_5 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nh
++ nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0
++ nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 refdrv
+
+* gate wire estimates, as in adc_core
+CSMPHW smph 0 30f
+CSMPLW smpl 0 30f
+CTPSHW tpsh 0 5f
+CTPSLHW tpslh 0 5f
+CBODYW body 0 20f
+CBODYBW bodyb 0 20f
 
 * comparator input and wiring on the MSB nodes, estimate
 CCMPP topp 0 25f
@@ -81,7 +89,8 @@ CCMPN topn 0 25f
 set num_threads=1
 
 * tracking from the last conversion's state
-save topp topn lsbp lsbn vcmt pb9 vinp vinps pb0 tps vsup
+save topp topn lsbp lsbn vcmt pb9 vinp vinps pb0 tps vsup vinn
+save xsmp.nwellp xsmp.pwellp xsmp.nwelln xsmp.pwelln
 tran 0.1n 520n 0 0.5n
 let half = v(vsup)[0]/2
 meas tran tpsedge when v(tps)=$&half fall=1
@@ -130,6 +139,7 @@ let ronc9 = vector(33)
 let ronc0 = vector(33)
 let settle9 = vector(33)
 let settle0 = vector(33)
+let welldev = vector(33)
 let n = 0
 while n < 33
   let vp = const.levels[const.n]
@@ -138,6 +148,10 @@ while n < 33
   alter vin dc = $&vn
   alter rip = 1m
   alter rin = 1m
+* wells at the input in the sweep's operating point
+  op
+  let const.welldev[const.n] = max(max(abs(v(xsmp.nwellp) - v(vinp)), abs(v(xsmp.pwellp) - v(vinp))), max(abs(v(xsmp.nwelln) - v(vinn)), abs(v(xsmp.pwelln) - v(vinn))))
+  destroy
   ac lin 1 1meg 1meg
   let const.ronc9[const.n] = imag(v(vinps)/v(pb9))/const.omega
   let const.ronc0[const.n] = imag(v(vinps)/v(pb0))/const.omega
@@ -163,6 +177,8 @@ echo "ronc_max_ns = $&ronc_max_ns"
 echo "ronc_min_ns = $&ronc_min_ns"
 echo "ronc_spread_ns = $&ronc_spread_ns"
 echo "settle_tau_ns = $&settle_tau_ns"
+let well_dc_err_mv = 1000*vecmax(welldev)
+echo "well_dc_err_mv = $&well_dc_err_mv"
 .endc
 
 .end

@@ -128,3 +128,98 @@ Findings of the second review
        tester procedure says so.
      - The logic test toggles the select lines while a word runs and checks that the word is not
        mixed. Status: fixed, the test passes.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was reviewed on transistors, block by block and bench by bench. Status is that of the
+sign-off run named in the README's results table, where the covering row runs in CI, and of the named
+design run otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and status
+   * - DR13
+     - The TG sampler's Ron C varied by 11.3 ns over the input range at ss_cold, so a near-Nyquist
+       sine lags by a level-dependent delay near 0.9 V (about 4 LSB, SNDR near 49 dB).
+     - blocks model_sndr at ss_cold
+     - Switched bodies: each side's bit and termination TG wells sit at that side's input while it
+       tracks and return to the rails with TPS, 62.5 ns before SMP opens. The NMOS sit in an isolated
+       p-well. A slow copy of SMP keeps the wells at the rails at the start of tracking.
+     - The project's row sampler_ronc_spread (0.8 ns) on the sampler bench at every corner, and the
+       crossings. Status: STATUS_DR13
+   * - DR14
+     - VCMT fell from 0.5 V to about 0.17 V at the reset that starts a test word (73 kohm with 10 pF),
+       so the two frames of a word reset up to 0.15 V apart.
+     - risks testmode_error
+     - The divider's source is 7.6 kohm (38 uA from VREF), the word's first reset lasts six cycles,
+       the LSB nodes float through the second frame's reset (TPSL), and the first slot after a reset
+       or a word tracks for eight cycles. The swap's common-mode charge in frame B was the largest
+       term: 30 to 40 mV with the LSB nodes reset there.
+     - calib prints vcmt_dev_mv at every sampling instant after boot; the project's row vcmt_droop
+       (5 mV) at every corner. Status: STATUS_DR14
+   * - DR15
+     - Five trim bits held MSB 9 only while every lower word's test error stayed under 0.06 LSB; the
+       words measured up to 0.125 LSB, of one sign at ss_cold.
+     - risks model_dnl, model_missing_codes, dc_code_error
+     - The bias e is 1/32 with a bridge of 5 units, MSB 9 has a sixth trim bit (16 units), and the
+       residue conversion has a seventh bit of 32 whole units of the converting side's own trims
+       (R9_5, R9_4 and R8_4), so it spans +-32u.
+     - The trim window note, with every margin, from the extracted array. calib prints every trim.
+       Status: STATUS_DR15
+   * - DR16
+     - The offset before trim was not reported.
+     - blocks a datasheet item
+     - calib converts 0 V once after boot, with every trim at mid-code, before the first word.
+     - calib prints offset_before_trim_lsb. Status: STATUS_DR16
+   * - DR17
+     - calib placed the sampling instant 10 cycles before the code record, one cycle off, and the
+       supply window and schedule check inherited it.
+     - minor
+     - The tester prints the time of every sampling edge and the one that each code came from.
+     - Known-answer tests of the supply average and of the weight error with the tested MSB at
+       mid-code and another final trim. Status: both pass.
+   * - DR18
+     - CI took 32.6 minutes against its 30-minute aim.
+     - minor
+     - calib's converter transient lets its step grow to 5 ns between edges and keeps ngspice's
+       default truncation tolerance with the XSPICE bridges. Every word and code matched the 1 ns run
+       of the first cut but one word that sat on a tie.
+     - The README records the CI wall time and one calib run's CPU time. Status: STATUS_DR18
+   * - DR19
+     - A disabled trim at ground in a well at the input would forward-bias its plate junction.
+     - blocks dc_code_error and SNDR
+     - Trim NMOS stay in the p-well tied to VSS. Only the bit and termination NMOS switch their
+       well.
+     - The project's row sampler_well_forward (300 mV) on the sampler_wells bench at every corner,
+       with a disabled trim and inputs at 0.05, 0.6 and 1.15 V. Status: STATUS_DR19
+   * - DR20
+     - A word or reset that drops SMP during tracking would drive the plates while the wells are
+       still at the input.
+     - blocks every conversion
+     - sar_logic holds every driver off from the falling edge before such a word's first edge to the
+       falling edge after it.
+     - The logic test checks every driver off as SMP falls at a word's start, over words started at
+       every phase of a conversion. Status: passes.
+   * - DR21
+     - Widening the residue conversion with the other side's MSB would use an untrimmed element.
+     - blocks testmode_error on six-bit words
+     - The seventh residue bit is 32 whole units of the converting side's own trim elements, which
+       sit on its own LSB node.
+     - testmode_error with the P side trimmed first; the logic test's case with MSB 9 at both ends
+       of its range. Status: STATUS_DR21
+   * - DR22
+     - The residue range counted 3 sigma of offset as 5u, and MSB 5 at mid-code already needs 7.5u.
+     - risks testmode_error
+     - The residue spans +-32u, which holds MSB 5 at mid-code (7.2u on the extracted array) with
+       3 sigma of offset (about 5u at 1.6 mV sigma) and MSB 9's inherited residuals. Each MSB is
+       still tested at mid-code, because the wide residue leaves room and the tester stays independent
+       of the array's bias.
+     - The logic test's cases with +-5u of offset and errors at the ends of the ranges check that no
+       residue code saturates. Status: passes.

@@ -2,7 +2,7 @@
 
 # LSB-node padding of each side, tuned against the extracted array
 set PAD_UNITS 24
-set PADF_L 3.77
+set PADF_L 4.49
 
 # Placement, row 0 at the top. Row r, column c and row 23-r, column 15-c are point-symmetric
 # mirrors. Tokens are plate nets, with BR a bridge unit, PAD a padding slot, PADF the fractional

@@ -2,7 +2,8 @@
 
 // SAR controller for the split capacitor array, with the production test mode.
 // A conversion is a 16-cycle slot: three cycles of tracking, ten trials from B9 down, the code in cycle 13
-// and two spare cycles, repeating from reset. A rising edge of test_en starts a test word instead, which
+// and two spare cycles. After a reset or a test word the first slot tracks for five more cycles, so that
+// VCMT settles from the charge the trims and the word leave. A rising edge of test_en starts a test word, which
 // swaps one MSB against everything below it on one side and converts the residue on the other side's LSB
 // node in two frames of opposite polarity, so the difference of the two residue codes is the weight error
 // with the comparator offset removed.
@@ -52,7 +53,7 @@ module sar_logic (
   // abandoned conversion. Frame B leaves the LSB nodes floating (tps_lsb stays low), because resetting
   // them would dump the swap's common-mode charge into VCMT, and a linear array measures the same swap
   // either way.
-  localparam int WORD_RESET = 6;
+  localparam int WORD_RESET = 8;
   localparam int A_FIRST = WORD_RESET;
   localparam int A_LAST = A_FIRST + 6;
   localparam int B_RESET = A_LAST + 1;
@@ -61,6 +62,9 @@ module sar_logic (
   localparam int WORD_END = B_LAST + 1;
 
   localparam logic [6:0] RESIDUE_START = 7'b1000000;
+
+  // Extra tracking cycles 27 to 31 ahead of the first slot after a reset or a word
+  localparam logic [4:0] PRETRACK = 5'd27;
 
   // Trims start sampling only at the first clock edge after reset, so in reset every trim and H plate
   // is held at ground
@@ -138,7 +142,9 @@ module sar_logic (
 
   always_comb begin
     next_in_word    = word_start ? 1'b1 : (word_done ? 1'b0 : in_word);
-    next_cycle      = (word_start || (!in_word && cycle == 5'd15)) ? 5'd0 : cycle + 5'd1;
+    next_cycle      = word_start ? 5'd0 :
+                      word_done ? PRETRACK :
+                      (!in_word && cycle == 5'd15) ? 5'd0 : cycle + 5'd1;
     next_sar        = sar;
     next_residue    = residue;
     next_residue_a  = residue_a;
@@ -228,9 +234,9 @@ module sar_logic (
     tested_msb       = 5 + int'(next_sel);
     msb_high         = int'(next_cycle) < WORD_RESET || int'(next_cycle) >= B_FIRST;
 
-    next_smp        = !next_in_word && next_cycle <= 5'd2;
+    next_smp        = !next_in_word && (next_cycle <= 5'd2 || next_cycle >= PRETRACK);
     next_tps_rise   = next_in_word ? (int'(next_cycle) < WORD_RESET || int'(next_cycle) == B_RESET)
-                                   : next_cycle <= 5'd2;
+                                   : (next_cycle <= 5'd2 || next_cycle >= PRETRACK);
     next_cmp_enable = next_in_word ? ((int'(next_cycle) >= A_FIRST && int'(next_cycle) <= A_LAST) ||
                                       (int'(next_cycle) >= B_FIRST && int'(next_cycle) <= B_LAST))
                                    : (next_cycle >= 5'd3 && next_cycle <= 5'd12);
@@ -302,7 +308,7 @@ module sar_logic (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       in_word    <= 1'b0;
-      cycle      <= 5'd0;
+      cycle      <= PRETRACK;
       sar        <= '0;
       residue    <= RESIDUE_START;
       residue_a  <= RESIDUE_START;

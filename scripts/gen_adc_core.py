@@ -5,19 +5,45 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from elements import gates, plates, trim_enables  # noqa: E402
+from elements import gates, nominal_units, plates, trim_enables  # noqa: E402
+
+# The array's own wires come from its extracted layout once it is drawn, and these estimates stand in for
+# them on the schematic until then.
+ARRAY_DRAWN = True
+
+# Sampler nets that leave the block only to carry their wire load
+SAMPLER_LOADS = ["SMPH", "SMPL", "TPSH", "TPSLH", "BODY", "BODYB"]
 
 
-# wire estimates between blocks: name, net, capacitance to ground
+def array_wires():
+    """Top plates and LSB nodes, and 2 fF plus 0.3 fF a unit on every bottom plate."""
+    wires = []
+    for side in ("P", "N"):
+        wires.append((f"top{side.lower()}w", f"TOP{side}", "20f"))
+        wires.append((f"lsb{side.lower()}w", f"LSB{side}", "40f"))
+        for plate in plates(side):
+            units = nominal_units(plate[1:])
+            wires.append((plate.lower(), plate, f"{2 + 0.3 * units:.3g}f"))
+    return wires
+
+
+# wire estimates: name, net, capacitance to ground
 WIRES = [
     ("topp", "TOPP", "15f"),
     ("topn", "TOPN", "15f"),
-    ("vcmt", "VCMT", "30f"),
+    ("vcmt", "VCMT", "80f"),
+    ("ib", "IB", "20f"),
     ("vref", "AREF", "60f"),
     ("vinp", "VINP", "40f"),
     ("vinn", "VINN", "40f"),
     ("cmpclk", "CMPCLK", "10f"),
-]
+    ("smph", "SMPH", "30f"),
+    ("smpl", "SMPL", "30f"),
+    ("tpsh", "TPSH", "5f"),
+    ("tpslh", "TPSLH", "5f"),
+    ("body", "BODY", "20f"),
+    ("bodyb", "BODYB", "20f"),
+] + ([] if ARRAY_DRAWN else array_wires())
 
 
 def wrap(words, indent="+ ", width=100):
@@ -32,7 +58,7 @@ def wrap(words, indent="+ ", width=100):
 
 
 def netlist():
-    digital = (["TPS", "CMPCLK", "SMP"] + trim_enables("P") + trim_enables("N")
+    digital = (["TPS", "TPSL", "CMPCLK", "SMP"] + trim_enables("P") + trim_enables("N")
                + gates("U", "P") + gates("D", "P") + gates("U", "N") + gates("D", "N"))
     ports = ["VINP", "VINN", "AREF", "IBIAS", "AVDD", "VSS"] + digital + ["CMPP", "CMPN"]
     all_plates = plates("P") + plates("N")
@@ -52,10 +78,11 @@ xcdac TOPP TOPN LSBP LSBN
 + VSS cdac
 
 * bottom-plate sampler and reset switches
-xsampler VINP VINN VCMT TPS SMP
+xsampler VINP VINN VCMT TPS TPSL SMP
 {wrap(trim_enables("P") + trim_enables("N"))}
 + TOPP TOPN LSBP LSBN
 {wrap(sampled_plates)}
+{wrap(SAMPLER_LOADS)}
 + AVDD VSS sampler
 
 * reference drivers

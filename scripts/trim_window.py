@@ -5,14 +5,14 @@ Run as `python3 scripts/trim_window.py`. The inputs below are typed in from the 
 
 import math
 
-# Needed trim of each MSB in u once the lower MSBs are trimmed exactly (cdac_weights, extracted array),
-# at tt, ss_cold and ff_hot
+# Needed trim of each MSB in u once the lower MSBs are trimmed exactly, from calib's charge-sharing
+# weights of the converter with the extracted array: P and N at tt, then ss_cold, then ff_hot
 BIAS_U = {
-    5: (0.97, 0.97, 0.97),
-    6: (1.94, 1.94, 1.94),
-    7: (3.88, 3.88, 3.88),
-    8: (7.76, 7.76, 7.76),
-    9: (15.5, 15.5, 15.5),
+    5: (0.87, 0.96, 0.90, 0.98, 0.86, 0.97),
+    6: (1.90, 1.93, 1.93, 1.96, 1.91, 1.95),
+    7: (3.94, 3.98, 3.98, 4.01, 3.99, 4.04),
+    8: (7.97, 8.14, 8.03, 8.18, 8.09, 8.30),
+    9: (15.88, 15.87, 15.93, 15.91, 16.16, 16.17),
 }
 
 # Crossed cap corners (area high with edge low, and the reverse) move e by this much beyond the
@@ -20,7 +20,7 @@ BIAS_U = {
 CROSSED_E = 0.0015
 
 # Largest test error of a word against its charge-sharing truth, in LSB, over the sign-off run
-TEST_ERROR_LSB = 0.125
+TEST_ERROR_LSB = 0.142
 
 # Comparator noise in one word, in LSB rms, from the comparator's .noise estimate
 WORD_NOISE_LSB = 0.09
@@ -59,10 +59,10 @@ def window():
     residual_u = TRIM_STEP_U / 2 + 2 * TEST_ERROR_LSB
     word_noise_u = 2 * WORD_NOISE_LSB
     for msb in range(5, 10):
-        tt, cold, hot = BIAS_U[msb]
+        tt = sum(BIAS_U[msb][:2]) / 2
         crossed = 32 * 2 ** (msb - 5) * CROSSED_E
-        low = min(tt, cold, hot) - crossed
-        high = max(tt, cold, hot) + crossed
+        low = min(BIAS_U[msb]) - crossed
+        high = max(BIAS_U[msb]) + crossed
         mismatch = MISMATCH_SIGMAS * mismatch_sigma_u(msb)
         inherited = (2 ** (msb - 5) - 1) * residual_u
         noise = NOISE_SIGMAS * word_noise_u * math.sqrt((4 ** (msb - 5) - 1) / 3 + 1)

@@ -228,7 +228,7 @@ XPPAD_21 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_22 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_23 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_24 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XPPADF LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=3.77 $ about 0.9 Cu, sets e to 1/32 with the wire and switch loads
+XPPADF LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4.49 $ about 1.1 Cu, centres MSB 8 and MSB 9 in their trim windows on the extracted array
 
 * N side MSB bits on TOPN
 * B9
@@ -449,6 +449,6 @@ XNPAD_21 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNPAD_22 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNPAD_23 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XNPAD_24 LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XNPADF LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=3.77
+XNPADF LSBN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4.49
 
 .ends cdac

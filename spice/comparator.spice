@@ -25,10 +25,8 @@ XMN3 AP INN PS PS sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=4 ad=13.92 as=13.92 pd=
 XMN4 AP INN PS PS sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ quarter of 192 um
 
 * Preamplifier loads
-XRLP AP VSS VSS sky130_fd_pr__res_high_po w=1 l=72.6 $ 24 kohm, gain near 5.5 and output common mode near 0.48 V
-XRLN AN VSS VSS sky130_fd_pr__res_high_po w=1 l=72.6 $ 24 kohm
-CWAP AP VSS 5f $ wire estimate, preamplifier to latch
-CWAN AN VSS 5f $ wire estimate, preamplifier to latch
+XRLP AP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=49.8 $ 24 kohm, gain near 5.5 and output common mode near 0.48 V
+XRLN AN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=49.8 $ 24 kohm
 
 * StrongARM latch
 * AN falls when INP rises, and the side with the lower gate wins, so the AN side is DP.
@@ -46,11 +44,11 @@ XMRDN DN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 
 * Output latch
 * Both latch outputs rest low, so a NOR pair holds the last decision while CLK is low.
-XMOP1 OP1 DN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, twice the NMOS
+XMOP1 OP1 DN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, three times the NMOS
 XMOP2 OUTP OUTN OP1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMOP3 OUTP DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOP4 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMON1 ON1 DP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, twice the NMOS
+XMON1 ON1 DP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, three times the NMOS
 XMON2 OUTN OUTP ON1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMON3 OUTN DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMON4 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -62,6 +60,5 @@ XMB2P CK2 CK1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMB2N CK2 CK1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3P CLKB CK2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the tail and four resets
 XMB3N CLKB CK2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWCK CLKB VSS 5f $ wire estimate, clock to latch
 
 .ends comparator

@@ -8,7 +8,7 @@ module tb_sar_logic;
   localparam int HALF = 11;
   localparam int TRIM_BASE = 12;
   localparam int ELEMENTS = 38;
-  localparam int WORD_CYCLES = 22;
+  localparam int WORD_CYCLES = 24;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -239,9 +239,22 @@ module tb_sar_logic;
       shape_error("tps rises off the rising clock edge");
   end
 
+  // The first conversion after a reset or a word tracks for eight cycles
+  bit  long_track = 1'b0;
+  int  long_tracks = 0;
+
+  always @(posedge rst_n) long_track = 1'b1;
+  always @(posedge err_valid) long_track = 1'b1;
+
   always @(negedge tps) begin
     real width;
     width = $realtime - tps_rise;
+    if (long_track && !dut.in_word && rst_n === 1'b1) begin
+      long_tracks++;
+      if (width < 7.5 * PERIOD)
+        shape_error($sformatf("first tracking after a reset or a word lasts %0.1f ns", width));
+    end
+    long_track = 1'b0;
     if (clk !== 1'b0)
       shape_error("tps falls off the falling clock edge");
     if (dut.in_word && dut.cycle == 5'(dut.B_RESET) && width != PERIOD / 2)
@@ -483,6 +496,7 @@ module tb_sar_logic;
 
     check(rule_errors == 0, $sformatf("%0d driver or sampling rule violations", rule_errors));
     check(shape_errors == 0, $sformatf("%0d cmp_clk or tps shape errors", shape_errors));
+    check(long_tracks > 10, $sformatf("only %0d long trackings after resets and words were seen", long_tracks));
     check(lsb_reset_errors == 0, $sformatf("%0d cycles with tps_lsb out of step", lsb_reset_errors));
     check(hold_events > 0 && hold_errors == 0,
           $sformatf("%0d of %0d word starts during tracking drove a plate at once", hold_errors, hold_events));
