@@ -8,11 +8,11 @@ import math
 # Needed trim of each MSB in u once the lower MSBs are trimmed exactly, from calib's charge-sharing
 # weights of the converter with the extracted array: P and N at tt, then ss_cold, then ff_hot
 BIAS_U = {
-    5: (0.87, 0.96, 0.90, 0.98, 0.86, 0.97),
-    6: (1.90, 1.93, 1.93, 1.96, 1.91, 1.95),
-    7: (3.94, 3.98, 3.98, 4.01, 3.99, 4.04),
-    8: (7.97, 8.14, 8.03, 8.18, 8.09, 8.30),
-    9: (15.88, 15.87, 15.93, 15.91, 16.16, 16.17),
+    5: (0.84, 0.93, 0.87, 0.94, 0.83, 0.94),
+    6: (1.83, 1.87, 1.87, 1.89, 1.85, 1.88),
+    7: (3.81, 3.85, 3.85, 3.89, 3.85, 3.91),
+    8: (7.71, 7.88, 7.78, 7.92, 7.82, 8.04),
+    9: (15.35, 15.35, 15.41, 15.40, 15.63, 15.64),
 }
 
 # Crossed cap corners (area high with edge low, and the reverse) move e by this much beyond the
@@ -20,10 +20,11 @@ BIAS_U = {
 CROSSED_E = 0.0015
 
 # Largest test error of a word against its charge-sharing truth, in LSB, over the sign-off run
-TEST_ERROR_LSB = 0.142
+TEST_ERROR_LSB = 0.1483
 
-# Comparator noise in one word, in LSB rms, from the comparator's .noise estimate
-WORD_NOISE_LSB = 0.09
+# Comparator noise in one word, in LSB rms: 0.09 LSB at 0.25 mV, scaled to the extracted comparator's
+# largest .noise estimate of 0.232 mV (ff_hot, 125 C)
+WORD_NOISE_LSB = 0.09 * 0.232 / 0.25
 NOISE_SIGMAS = 3
 
 # Mismatch of the kit's MIM: sigma in percent times the square root of the area in um^2

@@ -63,7 +63,8 @@ and the layout is mirrored about the plate axis at the sides.
 ## Extraction
 
 The figures come from `signoff run signoff/cdac.toml -j 1 --out build/signoff/cdac_run`, run on
-2026-12-22 on this layout with PAD_UNITS = 24 and PADF l = 3.77 um.
+2026-12-22 on this layout with PAD_UNITS = 24 and PADF l = 3.77 um. Lengthening PADF to 4.49 um
+changed neither figure (`signoff run signoff/cdac.toml -j 1 --out build/signoff/cdac_pad`).
 
 | Figure | Value |
 |---|---|
@@ -88,35 +89,37 @@ the top plate over the bottom plate), which scales all weights alike. A half uni
 
 The schematic's 22 pads with PADF l = 3.565 um gave e = 3.97% on the schematic array alone. On the
 extracted array the bridge picks up its share of the top-node wiring, and 24 pads with PADF
-l = 3.77 um (0.945 Cu) set e back to 1/32. spice/cdac.spice carries the same two values. Note that
-the array-alone bench leaves out the sampler's switch junctions on the LSB nodes, which will lower e
-in the converter.
+l = 3.77 um (0.945 Cu) set e back to 1/32 on the array alone. The converter's own charge sharing then
+read e near 3.2%, about 0.06% above the array alone, and the trim window left MSB 8 short above. PADF
+was lengthened to l = 4.49 um (about 1.1 Cu), which put the converter's e at 3.07 to 3.16% over the
+three corners (trim window note). spice/cdac.spice carries the same two values.
 
 ## Weights on the extracted array
 
 cdac_weights was run on the extracted layout on 2026-12-22 with
-`signoff sim signoff/cdac.toml cdac_weights --corner CORNER --out build/signoff/cdac_final_CORNER`.
+`signoff sim signoff/cdac.toml cdac_weights --corner CORNER --out build/signoff/cdac_final_CORNER`,
+with PADF l = 4.49 um.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| e_pct | 3.1332 | 3.0212 | 3.2602 |
-| e_p_pct | 3.1156 | 3.0055 | 3.2406 |
-| e_n_pct | 3.1510 | 3.0371 | 3.2799 |
-| needed_trim_p5_u | 0.848 | 0.831 | 0.867 |
-| needed_trim_n5_u | 0.940 | 0.911 | 0.973 |
-| needed_trim_p6_u | 1.855 | 1.799 | 1.917 |
-| needed_trim_n6_u | 1.886 | 1.827 | 1.953 |
-| needed_trim_p7_u | 3.851 | 3.721 | 3.999 |
-| needed_trim_n7_u | 3.892 | 3.757 | 4.044 |
-| needed_trim_p8_u | 7.802 | 7.528 | 8.114 |
-| needed_trim_n8_u | 7.978 | 7.683 | 8.313 |
-| needed_trim_p9_u | 15.616 | 15.066 | 16.241 |
-| needed_trim_n9_u | 15.607 | 15.062 | 16.221 |
+| e_pct | 3.0244 | 2.9141 | 3.1496 |
+| e_p_pct | 3.0068 | 2.8984 | 3.1301 |
+| e_n_pct | 3.0421 | 2.93 | 3.1693 |
+| needed_trim_p5_u | 0.815 | 0.799 | 0.833 |
+| needed_trim_n5_u | 0.908 | 0.879 | 0.94 |
+| needed_trim_p6_u | 1.789 | 1.735 | 1.851 |
+| needed_trim_n6_u | 1.821 | 1.762 | 1.886 |
+| needed_trim_p7_u | 3.72 | 3.591 | 3.866 |
+| needed_trim_n7_u | 3.761 | 3.628 | 3.911 |
+| needed_trim_p8_u | 7.54 | 7.269 | 7.848 |
+| needed_trim_n8_u | 7.716 | 7.424 | 8.048 |
+| needed_trim_p9_u | 15.092 | 14.549 | 15.71 |
+| needed_trim_n9_u | 15.082 | 14.545 | 15.689 |
 | h_p_u | 0.549 | 0.553 | 0.545 |
 | h_n_u | 0.544 | 0.549 | 0.541 |
 | trim_dev_pct | 1.43 | 3.39 | 0.75 |
 
 e stays inside the 2.8 to 3.5% band at all three corners, and the two sides agree to 0.04%. The
-spread over the corners (3.02 to 3.26%) is larger than the schematic's, because the fixed wiring
+spread over the corners (2.91 to 3.15%) is larger than the schematic's, because the fixed wiring
 does not follow the MIM corners. trim_dev_pct is set by the half-unit trims, whose wiring share
 moves against the MIM across the corners.

@@ -21,7 +21,8 @@ that made each figure, are in the README's results table.
 | test_en | in | Rising edge starts one test word |
 | test_side | in | 0 tests the P side of the array, 1 the N side |
 | test_sel[2:0] | in | MSB under test is 5 + test_sel (0 to 4; 5 to 7 are reserved) |
-| trimp5..trimp9, trimn5..trimn9 [4:0] | in | Static trim words, one for each MSB and side |
+| trimp5..trimp8, trimn5..trimn8 [4:0] | in | Static trim words of MSBs 5 to 8, one for each MSB and side |
+| trimp9, trimn9 [5:0] | in | Static trim words of MSB 9, which has a sixth bit |
 | code[9:0], code_valid | out | Code, valid for one cycle in cycle 13 of each conversion |
 | err[7:0], err_valid | out | Test-mode error word, valid for one cycle after each word |
 
@@ -33,11 +34,15 @@ registered in cycle 13. The code rises with VINP - VINN, and one LSB is 2 VREF /
 input sits in the middle of code 511, because the termination is at ground on both sides after sampling,
 so the schematic's offset is -1 LSB.
 
+The first conversion after a reset or a test word tracks for five more cycles (eight in all), so that
+VCMT settles from the charge that the trims and the word leave on it. Its code is valid like any other.
+
 ## Test mode and trim
 
-Each of the five MSBs (bits 5 to 9) carries, on each side, a trim of 0 to 15.5 units in steps of half a
-unit, which is 0.25 LSB. The array is built with every MSB lighter than the sum of the capacitors below it,
-so the trim only adds weight. The mid-code 16 carries 8 units.
+Each of the MSBs 5 to 8 carries, on each side, a trim of 0 to 15.5 units in steps of half a unit, which
+is 0.25 LSB, and MSB 9 a trim of 0 to 31.5 units. The array is built with every MSB lighter than the sum
+of the capacitors below it, so the trim only adds weight. The mid-code (16, or 32 for MSB 9) carries 8
+units (16 for MSB 9), and a typical array needs trims near 2, 4, 8, 16 and 32.
 
 A rising edge of test_en runs one test word on the MSB and side that test_sel and test_side name. The
 word abandons any conversion in progress. It compares the MSB, with its own trim at mid-code, against the
@@ -55,13 +60,18 @@ served right after that word.
 Trims are measured and written from the smallest MSB upward, one side after the other, because each MSB
 is compared with the trims below it already in place.
 
-1. Reset the converter with every trim word at 16.
+1. Reset the converter with every trim word at its mid-code (16, and 32 for MSB 9), and convert 0 V
+   once. That code less 512 is the offset before trim, which is reported and not corrected.
 2. For the P side, then the N side, and for k = 5, 6, 7, 8, 9:
    1. With test_en low, set test_side and test_sel = k - 5.
    2. Raise test_en and wait for err_valid.
-   3. Lower test_en and write TRIM = clamp(16 - round(err / 2), 0, 31) into that MSB's trim word,
-      rounding halves away from zero. For example, err = +8 gives 12 and err = -3 gives 18.
+   3. Lower test_en and write TRIM = clamp(mid - round(err / 2), 0, top) into that MSB's trim word,
+      with mid = 16 and top = 31 for MSBs 5 to 8 and mid = 32 and top = 63 for MSB 9, rounding halves
+      away from zero. For example, err = +8 gives 12 on MSB 5 and err = -3 gives 34 on MSB 9.
 3. Keep the ten trim words on the pins.
 
-A word takes 16 clock cycles (2 µs), and the ten words take about 25 µs with the handshake. The
-offset is measured after trim as the code at zero input less 512.
+A word takes 24 clock cycles (3 µs): eight cycles of reset, seven residue decisions, half a cycle of
+reset of the top plates alone and seven more decisions. The ten words take about 31 µs with the
+handshake. The residue is converted on the other side's LSB node over ±32 units, with the top step made
+of that side's own trim capacitors R9_5, R9_4 and R8_4. The offset after trim is the code at zero input
+less 512.
