@@ -68,7 +68,7 @@ sampler-corners: all
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low sf_cold_low fs_cold_low sf_hot_high fs_hot_high \
 	ss_cold_rclow ff_hot_rchigh
 CROSSING_BENCHES := sampler sampler_wells comp cdac_weights
-CROSSING_CALIB ?= ss_hot_low
+CROSSING_CALIB ?= ss_cold_rclow
 JOBS ?= 4
 
 crossings: all

@@ -158,7 +158,7 @@ design run otherwise.
      - VCMT fell from 0.5 V to about 0.17 V at the reset that starts a test word (73 kohm with 10 pF),
        so the two frames of a word reset up to 0.15 V apart.
      - risks testmode_error
-     - The divider's source is 7.6 kohm (38 uA from VREF), the word's first reset lasts six cycles,
+     - The divider's source is 7.6 kohm (38 uA from VREF), the word's first reset lasts eight cycles,
        the LSB nodes float through the second frame's reset (TPSL), and the first slot after a reset
        or a word tracks for eight cycles. The swap's common-mode charge in frame B was the largest
        term: 30 to 40 mV with the LSB nodes reset there.

@@ -12,3 +12,7 @@ cause and fix.
 | The tester's records went missing from the log | ngspice prints its progress on the same line as Icarus output, and the deck's own title line carried the record prefix | The parser looks for the prefix anywhere on a line, and the deck titles do not contain it |
 | The Icarus shim reports "time reversal" a few times a run | ngspice rejected a timestep after Verilog time had already moved on, by about 0.15 ns. The shim waits for SPICE to catch up | Accepted only below 1 ns, because the logic reads the comparator 62 ns after it decides. Any other error line, or a longer reversal, fails the run |
 | Start-up of the bench pulled VCMT to 0 V for about 1 us | The operating point leaves the floating top plates and LSB nodes near 0 V, and TPS then charges 12 pF from VCMT's 10 pF decoupling | The bench starts those nodes and VCMT at 0.5 V, the state long after power-up. Start-up itself is not a row of the converter, since bias comes in at IBIAS |
+| VCMT fell from 0.5 V to about 0.17 V at the reset that starts a test word at ff_hot, and the two frames of a word reset up to 0.15 V apart at ss_cold | The 73 kohm divider with 10 pF recovers in about 0.7 us, and the word's first reset recharged every plate from VCMT at once | The divider is 7.6 kohm (38 uA from VREF) and the word's first reset lasts eight cycles |
+| With the faster divider, VCMT still sat 30 to 40 mV high through frame B of a word | Frame B reset the LSB nodes too, which dumped the swap's common-mode charge into VCMT | The LSB-node switches have their own gate, TPSL, which stays low through frame B's reset. The word measures the same swap, since the array is linear |
+| The first conversion after a reset or a word sampled VCMT before it had recovered | The trims' switches close at the first edge after reset, and a word leaves the top plates away from VCMT, and both draw charge from the decoupling | That slot tracks for eight cycles instead of three. calib prints vcmt_dev_mv over every sampling instant after boot, test frames included |
+| A small plate held at ground fell up to 0.38 V below ground at a crossing of the ranges (sampler_wells bench, `make crossings`) | Its met2 track on the drawn array runs beside other elements' tracks, and its minimum-width driver could not hold it | Elements of a unit or less have 0.84 um drivers, and R9_5's NMOS is 2 um (see the sampler notes) |

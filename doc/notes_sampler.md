@@ -11,3 +11,4 @@ bench (`signoff sim`, schematic) or a small ngspice deck with the kit's models.
 | A single 8 um n-well reset PMOS moved a 0.05 V input by 0.66 mV at ff_hot. | Its leakage from VDD into the n-well, which flows through the well gate into the 500 ohm source. | Two PMOS in series. |
 | With two 8 um PMOS in series, the n-well rose 396 mV above VDD at ff_hot when the drivers swung the plates. | The stack held the well too weakly against the plate junctions' coupling. | Two 24 um PMOS in series, and the BODY inverter widened to drive them. |
 | The well charge came out with the wrong sign, and ngspice has no sgn(). | ngspice reports a MOSFET's id with the sign of its conduction mode, not of the drain terminal current. | The bench takes each well gate's current as abs(id) with the sign of the voltage across it. |
+| At the crossings, a trim plate at ground fell 376.5 mV below ground at sf, 1.62 V and -40 C (R8_0, N side), 316.1 mV at sf, 1.98 V and 125 C and 311.7 mV at ff, 1.98 V and 125 C with the passives high, against the 300 mV row (sampler_wells bench, `make crossings`, extracted array). | R8_0's met2 track runs beside the R7 tracks for a whole row of the drawn array (about 20 fF of coupling), and its 0.42 um driver could not hold the plate when they fell; a disabled R9_5 was pulled below ground by the top plate through its own 16 units as the drivers took the plates. | The drivers of every element of a unit or less, and the NMOS of the 2- and 4-unit trims, are 0.84 um, and R9_5's NMOS is 2 um. The worst crossing now reads 263.9 mV (sf, 1.62 V, -40 C). |

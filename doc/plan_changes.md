@@ -21,10 +21,51 @@ low is a NOR pair rather than a NAND pair.
 ## Test word timing
 
 One test word runs for each synchronised rising edge of test_en, and it abandons any conversion in
-progress, so a word always starts from a full reset of the array (DR12). A word takes 16 clock cycles:
-frame A resets for two cycles, swaps and takes six residue decisions, and frame B resets for one cycle and
-does the same the other way. err counts 0.125 LSB per step (err in 0.25 LSB with one fractional bit), and
-the trim rule reads TRIM = clamp(16 - round(err/2), 0, 31) in those units.
+progress, so a word always starts from a full reset of the array (DR12). A word takes 24 clock cycles:
+frame A resets for eight cycles, swaps and takes seven residue decisions, and frame B resets the top plates
+alone for half a cycle and does the same the other way. The long first reset lets VCMT recover from the
+abandoned conversion. In frame B the LSB nodes keep their charge (TPSL, the LSB-node switches' own gate,
+stays low), because resetting them dumped the swap's common-mode charge into VCMT and moved it by 30 to
+40 mV between the frames. err counts 0.125 LSB per step, and the trim rule reads
+TRIM = clamp(mid - round(err/2), 0, top), with mid 16 and top 31 for MSBs 5 to 8, and mid 32 and top 63
+for MSB 9.
+
+## Residue range and the sixth trim bit of MSB 9
+
+The plan's six-bit residue spans +-16 units. The review of the first cut counted the comparator's offset
+under mismatch (about 5 units at 3 sigma), MSB 5's own bias at mid-code (about 7 units) and the residuals
+that MSB 9 inherits from the trims below it, and found that span too short. The residue now has a seventh
+bit worth 32 whole units, made of the converting side's own trim capacitors R9_5, R9_4 and R8_4, which sit
+on its LSB node; the other side's MSB would be untrimmed when the first side is tested (DR21). MSB 9 has a
+sixth trim bit of 16 units, since its bias with the drawn array's parasitics and 4 sigma of mismatch
+reaches about 16.4 units (see the trim window note).
+
+## Tracking after a reset or a word
+
+The first conversion after a reset or a test word tracks for eight cycles instead of three. The trims'
+sampling switches close at the first edge after reset and the word leaves the top plates away from VCMT,
+and both pull charge from VCMT's decoupling. Five more cycles of tracking let it settle within 5 mV before
+that conversion samples.
+
+## VCMT source
+
+The plan's VCMT divider of 73 kohm with 10 pF took about 0.7 us to recover from a word's reset. The divider
+is now 7.6 kohm from VREF (res_high_po, 38 uA), with the same 10 pF. The extra current is about 33 uA of the
+converter's supply.
+
+## Sampler wells and the drivers of small elements
+
+The bit and termination gates of each side sit in their own n-well and isolated p-well, which follow that
+side's input while it tracks (DR13), and the trim NMOS stay in the grounded p-well (DR19). The drivers of
+elements of a unit or less are 0.84 um each way instead of the minimum, and R9_5's NMOS is 2 um, so that a
+plate at ground is not pulled more than 0.3 V below ground by its neighbours on the drawn array (see the
+sampler note).
+
+## Transient settings of calib
+
+calib's converter transient lets ngspice's step grow to 5 ns between edges, with xtrtol = 7 on the XSPICE
+bridges. Every word and code matched those of a 1 ns run of the first cut but one word that sat on a tie,
+and the run fits CI's time.
 
 ## Supply net names
 

@@ -111,11 +111,19 @@ above VREF, a high UP keeps the PMOS firmly off.
 | 8 units (B8, B3, R<k>_4) | 2 | 0.5 |
 | 4 units | 1 | 0.42 |
 | 2 units | 0.5 | 0.42 |
-| 1 unit or less (B5, B0, T, H, R<k>_0, R<k>_1) | 0.42 | 0.42 |
+| 1 unit or less (B5, B0, T, H, R<k>_0, R<k>_1) | 0.84 | 0.84 |
+
+Trims R<k>_2 and R<k>_3 have 0.84 um NMOS, and R9_5 (16 units) has a 2 um NMOS against B9's 1 um.
 
 The PMOS has about 11 kohm um at ss_cold with 1.2 V of gate drive, and the NMOS 0.84 kohm um. A
 plate then settles with a time constant of about 2 ns, against the 5.5 ns that 0.1 LSB in 50 ns
-allows.
+allows. Speed alone would allow minimum widths on the small elements. They are twice that because
+a plate at ground must stay above ground while its neighbours and the top plate move. On the drawn
+array a half-unit trim's met2 track runs beside other elements' tracks for a whole row, up to 20 fF
+of coupling against about 30 fF of its own. With minimum-width drivers the half-unit trim R8_0 fell
+to 0.38 V below ground at sf, 1.62 V and -40 C when the R7 plates beside it fell, and a disabled
+R9_5 fell to 0.31 V below ground when the drivers took the plates after sampling (sampler_wells
+bench, `make crossings`, extracted array). The wider drivers hold both under 0.27 V (below).
 
 ## Results
 
@@ -173,15 +181,16 @@ The figures come from the schematic, run on 2026-12-22 with
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
-| well_forward_mv | 295.1 | 284.4 | 284.7 | 300 |
+| well_forward_mv | 255.7 | 228.0 | 265.0 | 300 |
 | well_charge_pc | 2.48 | 2.33 | 2.66 | |
-| track_err_mv | 0.0023 | 0.0014 | 0.042 | |
+| track_err_mv | 0.0020 | 0.0020 | 0.040 | |
 
-At every corner the largest forward bias is on the disabled trim R9_5, whose grounded plate is
-kicked below ground in the grounded p-well. That junction is the old trim gate's, which the wells
-do not touch. Among the plates and inputs in the switched wells, the largest is the T plate in the
-P side p-well at the start of tracking, 261 mV at ss_cold, 269 mV at tt and 268 mV at ff_hot. Note
-that the margin to 300 mV is small.
+These figures are from `signoff sim signoff/ciel_probe.toml sampler_wells --corner CORNER` with the
+extracted array and the present drivers. At all three corners the largest forward bias is now the
+T plate in the P side p-well at the start of tracking, when the plates share their charge with the
+input before the wells move. With minimum-width drivers on the small elements it had been the
+disabled trim R9_5 (295.1 mV at tt, 284.4 at ss_cold, 284.7 at ff_hot), and at the crossings up to
+376.5 mV on R8_0 (see the crossings note).
 
 The n-well gives up about 2.2 pC (ss_cold) to 2.6 pC (ff_hot) when it falls from VDD to 0.05 V, and
 the p-well takes 0.6 to 0.8 pC when it rises to 1.15 V. This charge settles through the 500 ohm
