@@ -153,7 +153,7 @@ design run otherwise.
        tracks and return to the rails with TPS, 62.5 ns before SMP opens. The NMOS sit in an isolated
        p-well. A slow copy of SMP keeps the wells at the rails at the start of tracking.
      - The project's row sampler_ronc_spread (0.8 ns) on the sampler bench at every corner, and the
-       crossings. Status: STATUS_DR13
+       crossings. Status: met: 0.601 ns at worst (ss_cold) in the sign-off run, and at most 0.477 ns at the crossings (ss_cold_rclow, the crossings note).
    * - DR14
      - VCMT fell from 0.5 V to about 0.17 V at the reset that starts a test word (73 kohm with 10 pF),
        so the two frames of a word reset up to 0.15 V apart.
@@ -163,7 +163,7 @@ design run otherwise.
        or a word tracks for eight cycles. The swap's common-mode charge in frame B was the largest
        term: 30 to 40 mV with the LSB nodes reset there.
      - calib prints vcmt_dev_mv at every sampling instant after boot; the project's row vcmt_droop
-       (5 mV) at every corner. Status: STATUS_DR14
+       (5 mV) at every corner. Status: met: 2.628 mV at worst (ss_cold); the mismatch samples of calib read up to 4.518 mV (ss_cold sample 1).
    * - DR15
      - Five trim bits held MSB 9 only while every lower word's test error stayed under 0.06 LSB; the
        words measured up to 0.125 LSB, of one sign at ss_cold.
@@ -172,12 +172,12 @@ design run otherwise.
        residue conversion has a seventh bit of 32 whole units of the converting side's own trims
        (R9_5, R9_4 and R8_4), so it spans +-32u.
      - The trim window note, with every margin, from the extracted array. calib prints every trim.
-       Status: STATUS_DR15
+       Status: closed on analysis, every margin at zero or above (MSB 5 has the least, 0.07u below); over the nine calib runs every trim stayed inside its range, the lowest being code 1 on MSB 5.
    * - DR16
      - The offset before trim was not reported.
      - blocks a datasheet item
      - calib converts 0 V once after boot, with every trim at mid-code, before the first word.
-     - calib prints offset_before_trim_lsb. Status: STATUS_DR16
+     - calib prints offset_before_trim_lsb. Status: printed by every calib run: 7 to 9 LSB before trim, -2 to 0 LSB after.
    * - DR17
      - calib placed the sampling instant 10 cycles before the code record, one cycle off, and the
        supply window and schedule check inherited it.
@@ -191,14 +191,14 @@ design run otherwise.
      - calib's converter transient lets its step grow to 5 ns between edges and keeps ngspice's
        default truncation tolerance with the XSPICE bridges. Every word and code matched the 1 ns run
        of the first cut but one word that sat on a tie.
-     - The README records the CI wall time and one calib run's CPU time. Status: STATUS_DR18
+     - The README records the CI wall time and one calib run's CPU time. Status: 16.5 minutes on a clean clone on 8 cores; each calib run took 7.3 to 8.7 minutes of CPU (8.1 at tt).
    * - DR19
      - A disabled trim at ground in a well at the input would forward-bias its plate junction.
      - blocks dc_code_error and SNDR
      - Trim NMOS stay in the p-well tied to VSS. Only the bit and termination NMOS switch their
        well.
      - The project's row sampler_well_forward (300 mV) on the sampler_wells bench at every corner,
-       with a disabled trim and inputs at 0.05, 0.6 and 1.15 V. Status: STATUS_DR19
+       with a disabled trim and inputs at 0.05, 0.6 and 1.15 V. Status: met: 265.0 mV at worst (ff_hot), and at most 277.8 mV at the crossings (ss_hot_low).
    * - DR20
      - A word or reset that drops SMP during tracking would drive the plates while the wells are
        still at the input.
@@ -213,7 +213,7 @@ design run otherwise.
      - The seventh residue bit is 32 whole units of the converting side's own trim elements, which
        sit on its own LSB node.
      - testmode_error with the P side trimmed first; the logic test's case with MSB 9 at both ends
-       of its range. Status: STATUS_DR21
+       of its range. Status: testmode_error met at 0.1483 LSB at worst (ff_hot sample 1); the logic test passes.
    * - DR22
      - The residue range counted 3 sigma of offset as 5u, and MSB 5 at mid-code already needs 7.5u.
      - risks testmode_error
@@ -223,3 +223,23 @@ design run otherwise.
        of the array's bias.
      - The logic test's cases with +-5u of offset and errors at the ends of the ranges check that no
        residue code saturates. Status: passes.
+
+Smaller repairs from the same review
+------------------------------------
+
+- The wire estimates were ideal capacitors inside the block files, which LVS refuses and extraction
+  would count twice. They now hang on adc_core's nets (the sampler brings its long internal nets out on
+  wire-load ports for this), so each block file holds kit devices only. The padding that set the
+  array's bias moved into the drawn array, where it is tuned against the extracted weights.
+- The comparator's loads are res_high_po at w = 0.69 um, a width that the kit draws, at l = 49.8 um
+  for the same resistance as before.
+- The comparator bench names its supply and reference nodes vsup and refv, as the other benches do,
+  and steps the input by 0.9 V differential before each small decision, as the converter's first trial
+  moves the top plates.
+- The sizing comments of the output latch's PMOS (three times the NMOS), the LSB node (about 4.2 pF)
+  and the first SMP stage (drives one stage) now agree with the devices.
+
+A crossing of the ranges found one more fault after the review: a plate held at ground by a
+minimum-width driver fell up to 376.5 mV below ground at sf, 1.62 V and -40 C, pulled by its
+neighbours' tracks on the drawn array. The drivers of the small elements are now twice the minimum
+(the sampler note and the crossings note).
