@@ -7,20 +7,26 @@ BUILD := build
 RTL := rtl/sar_logic.sv
 CALIB_TOP := benches/calib_top.sv
 
-.PHONY: all netlists rtl layout test signoff check demo sampler-corners crossings clean
+.PHONY: all netlists rtl layout test signoff check demo sampler-corners crossings logic-cases flow clean
 
 all: netlists rtl layout
 
 netlists:
 	$(PYTHON) scripts/gen_adc_core.py --check
 
-rtl: $(BUILD)/calib_top.vvp $(BUILD)/sar_logic.vvp
+rtl: $(BUILD)/calib_top.vvp $(BUILD)/sar_logic.vvp $(BUILD)/logic_top.vvp $(BUILD)/logic_reset.vvp
 
 $(BUILD)/calib_top.vvp: $(RTL) $(CALIB_TOP) | $(BUILD)
 	iverilog -g2012 -o $@ $(RTL) $(CALIB_TOP)
 
 $(BUILD)/sar_logic.vvp: $(RTL) tests/rtl/tb_sar_logic.sv | $(BUILD)
 	iverilog -g2012 -o $@ $(RTL) tests/rtl/tb_sar_logic.sv
+
+$(BUILD)/logic_top.vvp: $(RTL) model/ciel_probe_model.sv benches/logic_top.sv | $(BUILD)
+	iverilog -g2012 -o $@ $(RTL) model/ciel_probe_model.sv benches/logic_top.sv
+
+$(BUILD)/logic_reset.vvp: $(RTL) benches/logic_reset.sv | $(BUILD)
+	iverilog -g2012 -o $@ $(RTL) benches/logic_reset.sv
 
 $(BUILD):
 	mkdir -p $@
@@ -58,6 +64,14 @@ check: test signoff
 demo: all
 	signoff sim $(CONFIG) calib --corner tt --samples 0
 	@grep -h -e "^# input" -e "^trim_" -e "^offset" $(BUILD)/signoff/ciel_probe.sim.calib/spec/calib/tt/command.log
+
+# sar_logic through the stock OpenROAD flow by hand, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
+
+# parameter files of the logic bench's cases
+logic-cases:
+	$(PYTHON) tests/cases/make_logic_params.py
 
 # the sampler's Ron C and reset error at the three corners, outside CI
 sampler-corners: all

@@ -17,7 +17,7 @@ that made each figure, are in the README's results table.
 | IBIAS | analog | 10 µA drawn out of the pin by the chip's bias generator. The pin sits near 0.4 V at ss, 1.62 V, -40 C, so the sink must stay saturated there |
 | AVDD, VSS | supply | 1.62 to 1.98 V |
 | clk | in | 8 MHz, 16 cycles a conversion |
-| rst_n | in | Asynchronous reset, active low |
+| rst_n | in | Reset, active low. It takes effect at once, but its release is not synchronised inside, so it must come within 40 ns after a falling clock edge (the flow times it there) |
 | test_en | in | Rising edge starts one test word |
 | test_side | in | 0 tests the P side of the array, 1 the N side |
 | test_sel[2:0] | in | MSB under test is 5 + test_sel (0 to 4; 5 to 7 are reserved) |
@@ -52,8 +52,9 @@ directions. err_valid then strobes with err, a two's complement word in steps of
 positive when the MSB is heavy (err = +8 means 1 LSB heavy), and conversions restart.
 
 test_sel, test_side and the trim words are taken when a word starts. They must change only while
-test_en is low, and a new word needs a new rising edge of test_en. An edge that arrives during a word is
-served right after that word.
+test_en is low, and a new word needs a new rising edge of test_en. One edge that arrives during a word is
+held and served right after that word. Further edges during the same word merge into the held one, so a
+tester waits for err_valid before it raises test_en again.
 
 ### Tester procedure
 

@@ -78,3 +78,15 @@ supply in the first runs.
 The plan quotes 0.2 kohm um for a plain NMOS at VCMT. A DC sweep at ss, 1.62 V, -40 C gave 2.6 kohm um
 (W = 1 um, L = 0.15 um), and the reset switches are sized from that figure (2 um on each MSB node, 4 um on
 each LSB node).
+## The model runs in Verilator
+
+The plan runs the real-number model in Icarus. One model bench run, 25 000 conversions with the tester's
+words, took about 5.3 minutes of CPU there, most of it in sar_logic's event traffic, against the
+minute that 63 runs in CI allow. Built with Verilator (`--binary --timing`), the same sources gave the
+same codes bit for bit at tt, ss_cold and ff_hot in 27 to 46 seconds, so the model bench uses
+Verilator. The logic bench and the agree bench, which convert far fewer samples, stay in Icarus.
+
+## Test words queue one edge
+
+One rising edge of test_en that arrives during a word is held and served after it; further edges during
+the same word merge into the held one. The tester waits for err_valid before it raises test_en again.
