@@ -243,3 +243,22 @@ A crossing of the ranges found one more fault after the review: a plate held at 
 minimum-width driver fell up to 376.5 mV below ground at sf, 1.62 V and -40 C, pulled by its
 neighbours' tracks on the drawn array. The drivers of the small elements are now twice the minimum
 (the sampler note and the crossings note).
+
+Findings of the model, logic and flow benches
+---------------------------------------------
+
+The benches that came with the model, the logic's self-checking bench and the flow found these. Each
+open one stands in signoff/pending with its reason.
+
+- A second and a third rising edge of test_en within one word ran one more word, not two, because
+  sar_logic holds one pending request. The datasheet now says that further edges merge into the held
+  one, and the logic bench checks exactly that. Status: closed by the datasheet, the bench passes.
+- sar_logic has no reset synchroniser, so the release of rst_n must be timed. The datasheet states the
+  window (within 40 ns after a falling clock edge), and the flow times it there. Status: closed by the
+  datasheet.
+- Every register of sar_logic is clocked every cycle; the routed logic draws 85.5 uA against the plan's
+  30 uA, and supply_current_ua is met by 3.8 uA. Status: open (logic_clock_power).
+- calib's charge-sharing reference reads T about 4% heavy from B9's settling tail, which lowers every
+  weight error by about 0.02 LSB. Status: open (calib_reference_t).
+- At ff_hot, 3 of 20 mismatch samples of the comparator did not decide 1.2 mV about the offset found
+  from rest, and the model carries no memory in the latch. Status: open (model_latch_memory).

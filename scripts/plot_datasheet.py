@@ -7,7 +7,8 @@ Usage:
   python3 scripts/plot_datasheet.py spectrum OUT.png SINE_CODES   sine.codes of a model bench run
   python3 scripts/plot_datasheet.py all OUT_DIR RUN_DIR SWEEP_DIR...
       every curve of the datasheet: the model runs and sampler logs of a `signoff run` folder
-      (build/signoff/ciel_probe), the worst DNL and the worst SNDR among its model runs, and the
+      (build/signoff/ciel_probe), the worst DNL among its model runs and the worst SNDR among those
+      without mismatch, and the
       comp_sweep logs under the `signoff sim` folders given
 A log without its table, or a record that cannot be read, stops the script with a message.
 """
@@ -144,7 +145,11 @@ def every_curve(out_dir, run_dir, sweep_dirs):
     if not model_logs:
         raise PlotError(f"{run_dir}: no model runs")
     worst_dnl = max(model_logs, key=lambda log: figure_of(log, "dnl_lsb"))
-    worst_sndr = min(model_logs, key=lambda log: figure_of(log, "sndr_db"))
+    # model_sndr is judged without mismatch, at the corners alone
+    corner_logs = [log for log in model_logs if "_sample_" not in log.parent.name]
+    if not corner_logs:
+        raise PlotError(f"{run_dir}: no model run without mismatch")
+    worst_sndr = min(corner_logs, key=lambda log: figure_of(log, "sndr_db"))
     linearity(out_dir / "model_linearity.png", worst_dnl.parent / "ramp.codes")
     spectrum(out_dir / "model_spectrum.png", worst_sndr.parent / "sine.codes")
     sampler_logs = [run_dir / "spec" / "sampler" / corner / "run.log" for corner in ("tt", "ss_cold", "ff_hot")]

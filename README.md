@@ -20,57 +20,69 @@ lower capacitors, so that a tester can write the trim.
 The blocks are hand-written SPICE under `spice/` (one block a file), the SAR controller is SystemVerilog
 under `rtl/`, and the benches are under `benches/`. The capacitor array and the comparator are drawn by
 the Magic scripts under `layout/` (`make layout` writes build/layout/cdac.gds and comparator.gds), and
-the converter is simulated with both extracted. `doc/` holds the datasheet, the design notes, the trim
-window, the sampler and comparator figures, the layouts, the crossings and the design review table.
+the converter is simulated with both extracted. `model/` holds the real-number model that judges the
+converter over records too long for transistors, `flow/` the OpenROAD flow of sar_logic, and `scripts/`
+the measurement scripts (histogram, DNL, INL, spectrum) with their tests under `tests/`. `doc/` holds the
+datasheet, the design notes, the trim window, the model, the flow, the crossings and the design review
+table.
 
 ## Results
 
 Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of this revision (`bash .ci/run`
-with an empty HOME, 2026-12-22, 16.5 minutes of wall time on 8 cores for the whole CI run). The array
-and the comparator are the extracted layouts; the sampler, the reference drivers and the bias block are
-schematics, which is why signoff labels every row "met on the schematic". The worst case of every
-corner and sample that the row names is given, with where it occurred.
+with an empty HOME, 2026-12-22). The whole CI run took 21.9 minutes of wall time on 8 cores, and
+`signoff run` ended SIGNOFF PASS on all three configurations. The worst case of every corner and sample
+that the row names is given, with where it occurred and what was simulated. signoff labels every row
+"met on the schematic" because the sampler, the reference drivers and the bias block are schematics;
+the array and the comparator in those runs are the extracted layouts.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt: DC code error after trim, typical, no mismatch | 2.5 LSB | 0.40 LSB | tt | met, extracted array and comparator |
-| function: the same at every corner | 2.5 LSB | 0.87 LSB | ff_hot | met, extracted array and comparator |
-| testmode_error: error word against charge sharing, 2 samples a corner | 0.75 LSB | 0.148 LSB | ff_hot sample 1 | met, extracted array and comparator |
-| testmode_error_stretch | 0.5 LSB | 0.148 LSB | ff_hot sample 1 | met (stretch) |
-| dc_code_error: six DC inputs after trim, 2 samples a corner | 2.5 LSB | 0.87 LSB | tt sample 1 | met, extracted array and comparator |
-| comp_delay: 1.2 mV after a 0.9 V decision of the other sign, -40 and 125 C | 40 ns | 2.22 ns | ss_cold, -40 C | met, extracted comparator |
-| comp_noise: input-referred, estimate from .noise | 0.45 mV | 0.232 mV | ff_hot, 125 C | met, extracted comparator |
-| supply_analog: I(VDD) + I(VREF) + I(IBIAS), 1.8 V, 500 kS/s | 200 uA | 110.7 uA | tt | met, extracted array and comparator |
-| sampler_ronc_spread (project's row): Ron C spread over 0 to 1.2 V | 0.8 ns | 0.601 ns | ss_cold | met, schematic sampler with the extracted array |
-| sampler_well_forward (project's row): junction forward bias at any edge | 300 mV | 265.0 mV | ff_hot | met, schematic sampler with the extracted array |
-| vcmt_droop (project's row): VCMT deviation at any sampling instant | 5 mV | 2.63 mV | ss_cold | met, extracted array and comparator |
-| model_dnl, model_missing_codes, model_inl, model_sndr | | | | open: no model yet |
-| model_agreement | 1 LSB | | | open: no model yet |
-| logic_bench, logic_reset | 0 | | | open: not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack, supply_logic | | | | open: no flow yet |
+| Row | Limit | Worst | Where | Status | From |
+|---|---|---|---|---|---|
+| function_tt | at most 2.5 LSB | 0.4 LSB | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| function | at most 2.5 LSB | 0.8667 LSB | ff_hot | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error | at most 0.75 LSB | 0.1483 LSB | ff_hot sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error_stretch | at most 0.5 LSB | 0.1483 LSB | ff_hot sample 1 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
+| comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |
+| model_dnl | at most 0.8 LSB | 0.6499 LSB | ff_hot sample 7 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_missing_codes | at most 0  | 0 | tt sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_inl | at most 1.5 LSB | 0.572 LSB | ff_hot sample 9 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr | at least 58 dB | 60.349 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr_stretch | at least 60 dB | 60.349 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| supply_analog | at most 200 uA | 110.69 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| supply_logic | at most 200 uA | 85.5 uA | tt | met | routed netlist of sar_logic |
+| model_agreement | at most 1 LSB | 1 LSB | tt | met | model and transistors |
+| logic_bench | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
+| logic_reset | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
+| flow_violations | at most 0  | 0 | tt | met | routed netlist of sar_logic |
+| flow_setup_slack | at least 0 ns | 4.296 ns | tt | met | routed netlist of sar_logic |
+| flow_hold_slack | at least 0 ns | 0.25 ns | tt | met | routed netlist of sar_logic |
+| sampler_ronc_spread | at most 0.8 ns | 0.60062 ns | ss_cold | met | schematic sampler with the extracted array |
+| sampler_well_forward | at most 300 mV | 264.99 mV | ff_hot | met | schematic sampler with the extracted array |
+| vcmt_droop | at most 5 mV | 2.628 mV | ss_cold | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 
-The run ends SIGNOFF OPEN: every failing item is on the open list `signoff/pending`, with its reason.
-The same CI run ends SIGNOFF PASS on signoff/cdac.toml (DRC with KLayout and Magic, LVS of 380 devices,
+The goal supply_current_ua (supply_analog plus supply_logic) is 196.2 uA against 200 uA. The same CI run
+ends SIGNOFF PASS on signoff/cdac.toml (DRC with KLayout and Magic, LVS of 380 devices and 81 ports,
 capacitance extraction, its own row, and a planted layout fault that LVS catches) and on
-signoff/comparator.toml (the same checks, and a planted circuit fault that comp_delay catches).
+signoff/comparator.toml (the same checks, and a planted circuit fault that comp_delay catches). On
+ciel_probe the planted logic fault is caught by logic_bench (62 failures) and the planted sampler fault by
+model_sndr (51.6 dB at ss_cold).
 
 Each of the nine calib runs (ten test words, the charge-sharing reference and eight conversions on
-transistors, with the extracted array and comparator) took 7.3 to 8.7 minutes of CPU on one thread in
-that CI run; the run at tt took 8.14 minutes. calib prints its own CPU time as cpu_minutes. IBIAS is drawn
-from VDD through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD) and once for
-the generator that supplies it. The mismatch samples of calib read VCMT deviations up to 4.52 mV
-(ss_cold sample 1), where the row holds the corners without mismatch.
+transistors) took 7.9 to 8.7 minutes of CPU on one thread in that CI run; the run at tt took 8.16
+minutes. A model run, block simulations included, took 25 to 43 seconds, and the agree run 7.6 minutes.
+IBIAS is drawn from VDD through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD)
+and once for the generator that supplies it.
 
-At tt without mismatch the test mode writes the trims 2, 4, 8, 16 and 32 on the P side and 2, 4, 8, 17
-and 33 on the N side, the offset is 8 LSB before trim and -1 LSB after, and the DC codes at 0, ±0.22,
-±0.66 and ±1.1 V come out within 0.4 LSB of their ideal values once the offset is removed.
-
-`make crossings` runs each block's shortest bench at nine crossings of the ranges and one calib run at the
-worst of them, once and outside CI; doc/crossings.md holds its tables.
+The datasheet (doc/datasheet.md) holds the same table with the offset, trims and curves. signoff/pending
+lists what is still open in the design, each with its reason. `make crossings` runs each block's
+shortest bench at nine crossings of the ranges and one calib run at the worst of them, once and outside
+CI; doc/crossings.md holds its tables.
 
 ## Setting up and using it
 
-The machine needs ngspice, Icarus Verilog, Python 3 with pytest, the SKY130 PDK under `PDK_ROOT`, and
+The machine needs ngspice, Icarus Verilog, Verilator, Magic, Netgen, OpenROAD with Yosys and
+OpenROAD-flow-scripts (`FLOW_HOME`), Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
 `signoff`, the sign-off command that this project is judged by (it is installed with the machine image and
 is not part of the project). `bash .ci/run` installs the rest.
 

@@ -25,7 +25,8 @@ this document describes. The flow ran from synthesis to the filled GDS in 284 s 
 it in the detailed router), and the bench took 5.3 minutes of wall time in all. Two runs of the same
 configuration gave the same figures. Timing and power come from the routed layout with the parasitics
 that OpenRCX extracted from it, and the switching activity from a gate-level simulation of the routed
-netlist.
+netlist. The flow bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone,
+2026-12-22) printed the same four figures.
 
 | Figure | Value | Limit | Where |
 |---|---|---|---|

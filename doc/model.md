@@ -213,6 +213,14 @@ with `# trim at an end code:`.
 
 ## Results
 
+The model bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone,
+2026-12-22, Verilator, 63 runs) met every model row: |DNL| 0.65 LSB at worst (ff_hot sample 7), |INL|
+0.57 LSB (ff_hot sample 9), no missing code, and SNDR 60.35 dB at worst without mismatch (ff_hot) and
+59.53 dB at worst over the 60 mismatch samples. No trim landed on an end code. A run took 25 to 43 s of
+CPU. The same run applied tests/faults/sampler_body_delay_tap.patch to a copy and read 51.6 dB at ss_cold.
+The tables below are the design runs that came before, each on a copy of signoff/ciel_probe.toml with
+this bench added (build/dev/model.toml).
+
 Model runs with parameters from the schematic sampler, drivers and bias and the extracted array and
 comparator. Each is one `signoff sim build/dev/model.toml model` run in Icarus, with the run folder under
 build/dev/ named in the last column.

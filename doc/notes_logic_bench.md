@@ -57,11 +57,14 @@ the test in a trial copy.
 
 ## Results
 
-From `signoff sim build/dev/logic.toml logic --corner tt --out build/dev/logic_run`, on the real-number
-model (no transistor figure is involved): checks = 4731, failures = 0, reset_checks = 332,
-unknown_outputs = 0, and 15 s of CPU for the ten runs and the reset test.
+From the logic bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone,
+2026-12-22), on the real-number model (no transistor figure is involved): checks = 4791, failures = 0,
+reset_checks = 332, unknown_outputs = 0. The same run applied tests/faults/logic_mid_trim_bit.patch to a
+copy and read failures = 62. Before the case of three edges within one word was added, a run of
+`signoff sim` on a copy of signoff/ciel_probe.toml with this bench added gave checks = 4731 and
+failures = 0, in 15 s of CPU for the ten runs and the reset test.
 
-With tests/faults/logic_mid_trim_bit.patch applied to a copy under build/dev/, the same command gives
+With tests/faults/logic_mid_trim_bit.patch applied to a copy, that earlier command gave
 failures = 58 (every MSB 9 word reads 32 counts low, and the tester writes MSB 9's trim 16 codes high),
 with checks = 4560 and unknown_outputs = 0.
 
