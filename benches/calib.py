@@ -20,7 +20,9 @@ INPUTS = [0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]
 INPUT_CM = 0.6
 SOURCE_OHMS = 500
 IBIAS_AMPS = 10e-6
-STEP_SLOT_NS = 40.0
+# B9's step leaves a settling tail on the top plates that T, the next element, read as 4% of its own weight
+# with 40 ns slots; at 80 ns T agrees with B0 to 0.2%
+STEP_SLOT_NS = 80.0
 # A small step keeps the top plates near VCMT, where the test mode and every decision take place; a full
 # VREF step moves TOPP by 0.47 V and reads the comparator's input capacitance far from its working point.
 STEP_VOLTS = 0.1

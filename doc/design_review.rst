@@ -258,7 +258,8 @@ open one stands in signoff/pending with its reason.
   datasheet.
 - Every register of sar_logic is clocked every cycle; the routed logic draws 85.5 uA against the plan's
   30 uA, and supply_current_ua is met by 3.8 uA. Status: open (logic_clock_power).
-- calib's charge-sharing reference reads T about 4% heavy from B9's settling tail, which lowers every
-  weight error by about 0.02 LSB. Status: open (calib_reference_t).
+- calib's charge-sharing reference read T about 4% heavy from B9's settling tail, which lowered every
+  weight error by about 0.02 LSB. Each element's step now has an 80 ns slot, where T agrees with B0 to
+  0.2%. Status: fixed; at tt the P side's MSB 5 weight error rose from 3.577 to 3.597 LSB.
 - At ff_hot, 3 of 20 mismatch samples of the comparator did not decide 1.2 mV about the offset found
   from rest, and the model carries no memory in the latch. Status: open (model_latch_memory).

@@ -16,3 +16,4 @@ cause and fix.
 | With the faster divider, VCMT still sat 30 to 40 mV high through frame B of a word | Frame B reset the LSB nodes too, which dumped the swap's common-mode charge into VCMT | The LSB-node switches have their own gate, TPSL, which stays low through frame B's reset. The word measures the same swap, since the array is linear |
 | The first conversion after a reset or a word sampled VCMT before it had recovered | The trims' switches close at the first edge after reset, and a word leaves the top plates away from VCMT, and both draw charge from the decoupling | That slot tracks for eight cycles instead of three. calib prints vcmt_dev_mv over every sampling instant after boot, test frames included |
 | A small plate held at ground fell up to 0.38 V below ground at a crossing of the ranges (sampler_wells bench, `make crossings`) | Its met2 track on the drawn array runs beside other elements' tracks, and its minimum-width driver could not hold it | Elements of a unit or less have 0.84 um drivers, and R9_5's NMOS is 2 um (see the sampler notes) |
+| calib's charge-sharing weight of T read 4% above B0's, and every weight error about 0.02 LSB low (found by the model's one-time check of its AC weights) | T's step came 19 ns after B9 stepped back to 0, and B9's settling tail on the top plates was still there | Each element's step has an 80 ns slot. T then reads within 0.2% of B0, and H reads 0.548 of B0 at either slot length, which is its drawn size with the fringe of a half-length plate |
