@@ -172,7 +172,9 @@ design run otherwise.
        residue conversion has a seventh bit of 32 whole units of the converting side's own trims
        (R9_5, R9_4 and R8_4), so it spans +-32u.
      - The trim window note, with every margin, from the extracted array. calib prints every trim.
-       Status: closed on analysis, every margin at zero or above (MSB 5 has the least, 0.07u below); over the nine calib runs every trim stayed inside its range, the lowest being code 1 on MSB 5.
+       Status: open. With the biases of the corrected charge-sharing reference, the worst-case sum of
+       the window leaves MSB 7, 8 and 9 short below by 0.01, 0.22 and 0.89u (the trim window note).
+       No trim reached an end code over the nine calib runs and the 63 model runs.
    * - DR16
      - The offset before trim was not reported.
      - blocks a datasheet item
@@ -191,7 +193,9 @@ design run otherwise.
      - calib's converter transient lets its step grow to 5 ns between edges and keeps ngspice's
        default truncation tolerance with the XSPICE bridges. Every word and code matched the 1 ns run
        of the first cut but one word that sat on a tie.
-     - The README records the CI wall time and one calib run's CPU time. Status: 16.5 minutes on a clean clone on 8 cores; each calib run took 7.3 to 8.7 minutes of CPU (8.1 at tt).
+     - The README records the CI wall time and one calib run's CPU time. Status: 26.1 minutes on a clean
+       clone on 8 cores with the model, agree, logic and flow benches added; each calib run took 9.5 to
+       11.5 minutes of CPU (9.7 at tt) with its 80 ns charge-sharing slots.
    * - DR19
      - A disabled trim at ground in a well at the input would forward-bias its plate junction.
      - blocks dc_code_error and SNDR
@@ -213,7 +217,8 @@ design run otherwise.
      - The seventh residue bit is 32 whole units of the converting side's own trim elements, which
        sit on its own LSB node.
      - testmode_error with the P side trimmed first; the logic test's case with MSB 9 at both ends
-       of its range. Status: testmode_error met at 0.1483 LSB at worst (ff_hot sample 1); the logic test passes.
+       of its range. Status: testmode_error met at 0.153 LSB at worst (tt sample 1); the logic test and
+       the logic bench pass.
    * - DR22
      - The residue range counted 3 sigma of offset as 5u, and MSB 5 at mid-code already needs 7.5u.
      - risks testmode_error

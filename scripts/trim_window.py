@@ -1,18 +1,27 @@
 """Trim window of the MSB capacitors: prints the margin table of the trim window note.
 
 Run as `python3 scripts/trim_window.py`. The inputs below are typed in from the runs that the note names.
+`python3 scripts/trim_window.py --biases RUN_DIR` prints BIAS_U from the charge-sharing logs of the calib
+runs at tt, ss_cold and ff_hot in a `signoff run` folder (build/signoff/ciel_probe).
 """
 
 import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from elements import trim_name  # noqa: E402
 
 # Needed trim of each MSB in u once the lower MSBs are trimmed exactly, from calib's charge-sharing
 # weights of the converter with the extracted array: P and N at tt, then ss_cold, then ff_hot
 BIAS_U = {
-    5: (0.84, 0.93, 0.87, 0.94, 0.83, 0.94),
-    6: (1.83, 1.87, 1.87, 1.89, 1.85, 1.88),
-    7: (3.81, 3.85, 3.85, 3.89, 3.85, 3.91),
-    8: (7.71, 7.88, 7.78, 7.92, 7.82, 8.04),
-    9: (15.35, 15.35, 15.41, 15.40, 15.63, 15.64),
+    5: (0.80, 0.89, 0.78, 0.87, 0.82, 0.92),
+    6: (1.76, 1.79, 1.70, 1.74, 1.82, 1.86),
+    7: (3.66, 3.70, 3.53, 3.57, 3.80, 3.85),
+    8: (7.41, 7.59, 7.13, 7.29, 7.72, 7.93),
+    9: (14.75, 14.75, 14.12, 14.12, 15.41, 15.41),
 }
 
 # Crossed cap corners (area high with edge low, and the reverse) move e by this much beyond the
@@ -20,7 +29,7 @@ BIAS_U = {
 CROSSED_E = 0.0015
 
 # Largest test error of a word against its charge-sharing truth, in LSB, over the sign-off run
-TEST_ERROR_LSB = 0.1483
+TEST_ERROR_LSB = 0.153
 
 # Comparator noise in one word, in LSB rms: 0.09 LSB at 0.25 mV, scaled to the extracted comparator's
 # largest .noise estimate of 0.232 mV (ff_hot, 125 C)
@@ -88,5 +97,36 @@ def table():
     return "\n".join(lines)
 
 
+def needed_trims(log):
+    """Trim each MSB needs, in u, with every lower MSB trimmed exactly: 2^(k-5) times the LSB array less
+    the bare MSB, over the mean unit of that MSB's trim bits 1 and up."""
+    weights = measure.parse_steps(pathlib.Path(log).read_text(errors="replace"), vstep=0.1)
+    needed = {}
+    for side in ("P", "N"):
+        side_weights = weights[side]
+        lsb_array = sum(side_weights[f"B{i}"] for i in range(5)) + side_weights["T"]
+        for msb in range(5, 10):
+            bits = range(1, 6 if msb == 9 else 5)
+            unit = sum(side_weights[trim_name(msb, j)] for j in bits) / sum(2 ** (j - 1) for j in bits)
+            needed[(side, msb)] = (2 ** (msb - 5) * lsb_array - side_weights[f"B{msb}"]) / unit
+    return needed
+
+
+def print_biases(run_dir):
+    runs = [pathlib.Path(run_dir) / "spec" / "calib" / corner / "charge_sharing.log"
+            for corner in ("tt", "ss_cold", "ff_hot")]
+    found = [needed_trims(log) for log in runs]
+    print("BIAS_U = {")
+    for msb in range(5, 10):
+        values = ", ".join(f"{needed[(side, msb)]:.2f}" for needed in found for side in ("P", "N"))
+        print(f"    {msb}: ({values}),")
+    print("}")
+
+
 if __name__ == "__main__":
-    print(table())
+    if len(sys.argv) == 3 and sys.argv[1] == "--biases":
+        print_biases(sys.argv[2])
+    elif len(sys.argv) == 1:
+        print(table())
+    else:
+        sys.exit(__doc__)

@@ -228,7 +228,7 @@ XPPAD_21 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_22 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_23 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPPAD_24 LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XPPADF LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4.49 $ about 1.1 Cu, centres MSB 8 and MSB 9 in their trim windows on the extracted array
+XPPADF LSBP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4.49 $ about 1.1 Cu, sets the bias e on the extracted array (trim window note)
 
 * N side MSB bits on TOPN
 * B9

@@ -29,7 +29,7 @@ table.
 ## Results
 
 Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of this revision (`bash .ci/run`
-with an empty HOME, 2026-12-22). The whole CI run took 21.9 minutes of wall time on 8 cores, and
+with an empty HOME, 2026-12-22). The whole CI run took 26.1 minutes of wall time on 8 cores, and
 `signoff run` ended SIGNOFF PASS on all three configurations. The worst case of every corner and sample
 that the row names is given, with where it occurred and what was simulated. signoff labels every row
 "met on the schematic" because the sampler, the reference drivers and the bias block are schematics;
@@ -39,8 +39,8 @@ the array and the comparator in those runs are the extracted layouts.
 |---|---|---|---|---|---|
 | function_tt | at most 2.5 LSB | 0.4 LSB | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | function | at most 2.5 LSB | 0.8667 LSB | ff_hot | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error | at most 0.75 LSB | 0.1483 LSB | ff_hot sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error_stretch | at most 0.5 LSB | 0.1483 LSB | ff_hot sample 1 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error | at most 0.75 LSB | 0.153 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error_stretch | at most 0.5 LSB | 0.153 LSB | tt sample 1 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
 | comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |
@@ -69,8 +69,9 @@ ciel_probe the planted logic fault is caught by logic_bench (62 failures) and th
 model_sndr (51.6 dB at ss_cold).
 
 Each of the nine calib runs (ten test words, the charge-sharing reference and eight conversions on
-transistors) took 7.9 to 8.7 minutes of CPU on one thread in that CI run; the run at tt took 8.16
-minutes. A model run, block simulations included, took 25 to 43 seconds, and the agree run 7.6 minutes.
+transistors) took 9.5 to 11.5 minutes of CPU on one thread in that CI run, with every core busy; the run
+at tt took 9.73 minutes. A model run, block simulations included, took 35 to 60 seconds, and the agree
+run 9.0 minutes.
 IBIAS is drawn from VDD through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD)
 and once for the generator that supplies it.
 

@@ -92,7 +92,9 @@ extracted array the bridge picks up its share of the top-node wiring, and 24 pad
 l = 3.77 um (0.945 Cu) set e back to 1/32 on the array alone. The converter's own charge sharing then
 read e near 3.2%, about 0.06% above the array alone, and the trim window left MSB 8 short above. PADF
 was lengthened to l = 4.49 um (about 1.1 Cu), which put the converter's e at 3.07 to 3.16% over the
-three corners (trim window note). spice/cdac.spice carries the same two values.
+three corners (trim window note). spice/cdac.spice carries the same two values. That setting was made
+with the charge-sharing reference that read T 4 to 8% heavy; with the corrected reference the biases are
+lower, and the trim window note gives where that leaves MSBs 7 to 9.
 
 ## Weights on the extracted array
 

@@ -91,8 +91,8 @@ where it occurred. Rows on calib take 2 mismatch samples a corner, the model's l
 |---|---|---|---|---|---|
 | function_tt | at most 2.5 LSB | 0.4 LSB | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | function | at most 2.5 LSB | 0.8667 LSB | ff_hot | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error | at most 0.75 LSB | 0.1483 LSB | ff_hot sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error_stretch | at most 0.5 LSB | 0.1483 LSB | ff_hot sample 1 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error | at most 0.75 LSB | 0.153 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error_stretch | at most 0.5 LSB | 0.153 LSB | tt sample 1 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
 | comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |

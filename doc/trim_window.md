@@ -9,8 +9,8 @@ sub-array's relative weight error e near 3.1%, twice the first cut's 1/64.
 
 We count weights in u, the top-plate step of one LSB-node unit on one side. One LSB of the transfer is
 2u, and a trim step is 0.5u. Once the MSBs below k are trimmed exactly, MSB k needs a trim of about
-2^(k-5) x 32e/(1+e) u, which is about 0.9, 1.9, 3.8, 7.8 and 15.4u for MSBs 5 to 9 (trim codes 2, 4, 8,
-16 and 31). MSBs 5 to 8 have 0 to 15.5u of trim, MSB 9 has 0 to 31.5u.
+2^(k-5) x 32e/(1+e) u. At tt the charge-sharing weights give 0.84, 1.77, 3.68, 7.50 and 14.75u for
+MSBs 5 to 9 (trim codes near 2, 4, 7, 15 and 30). MSBs 5 to 8 have 0 to 15.5u of trim, MSB 9 has 0 to 31.5u.
 
 ## What the window must hold
 
@@ -41,16 +41,17 @@ past either end of the range. That half step is counted in the margins.
 
 All figures are in u. The biases are from calib's charge-sharing weights of the converter with the
 extracted array and comparator, at each corner, P and N side (`bash .ci/run` on a clean clone,
-2026-12-22, the run of the README's table). The test error is that run's largest, 0.148 LSB at ff_hot
-sample 1. The table is printed by `python3 scripts/trim_window.py`, which holds these inputs.
+2026-12-22, the run of the README's table), and `python3 scripts/trim_window.py --biases RUN` reads them
+from that run's folder. The test error is that run's largest, 0.153 LSB at tt sample 1. The table is
+printed by `python3 scripts/trim_window.py`, which holds these inputs.
 
 | MSB | Bias at tt | Lowest bias | Highest bias | 4 sigma mismatch | Inherited residuals | 3 sigma noise | Own test error | Margin below | Margin above |
 |---|---|---|---|---|---|---|---|---|---|
-| 5 | 0.89 | 0.78 | 0.99 | 0.16 | 0.00 | 0.50 | 0.30 | 0.07 | 13.80 |
-| 6 | 1.85 | 1.73 | 1.99 | 0.24 | 0.55 | 0.71 | 0.30 | 0.19 | 11.97 |
-| 7 | 3.83 | 3.62 | 4.10 | 0.39 | 1.64 | 1.23 | 0.30 | 0.31 | 8.09 |
-| 8 | 7.79 | 7.33 | 8.42 | 0.67 | 3.83 | 2.35 | 0.30 | 0.43 | 0.18 |
-| 9 | 15.35 | 14.58 | 16.41 | 1.20 | 8.20 | 4.65 | 0.30 | 0.49 | 1.00 |
+| 5 | 0.84 | 0.73 | 0.97 | 0.16 | 0.00 | 0.50 | 0.31 | 0.01 | 13.81 |
+| 6 | 1.77 | 1.60 | 1.96 | 0.24 | 0.56 | 0.71 | 0.31 | 0.04 | 11.98 |
+| 7 | 3.68 | 3.34 | 4.04 | 0.39 | 1.67 | 1.23 | 0.31 | -0.01 | 8.11 |
+| 8 | 7.50 | 6.75 | 8.31 | 0.67 | 3.89 | 2.35 | 0.31 | -0.22 | 0.22 |
+| 9 | 14.75 | 13.35 | 16.18 | 1.20 | 8.34 | 4.65 | 0.31 | -0.89 | 1.08 |
 
 Lowest and highest bias include the crossed-corner allowance. The margin below is the lowest bias less
 the sum of the four spreads, plus half a step. The margin above is the trim range less the highest bias
@@ -58,16 +59,26 @@ and the spreads, plus half a step.
 
 ## Verdict
 
-Every margin is at zero or above, so the window holds the measured test error of either sign on every
-lower word, at every corner, with 4 sigma of mismatch, 3 sigma of word noise and the drawn array's
-parasitics. MSB 8 is closest above (0.18u) and MSB 5 below (0.07u). MSB 8 has no sixth bit: its five
-bits hold, and the padding was set on the extracted array to centre MSB 8 and MSB 9 between their ends.
+The window is not closed at the bottom for MSBs 7 to 9 when every spread is taken at its worst with the
+same sign: MSB 9 is 0.89u short below, MSB 8 0.22u short below, and MSB 7 0.01u. A trim that the tester
+clamps at 0 leaves the MSB heavy by the shortfall, 0.45 LSB at most on MSB 9.
 
-The first attempt at the padding (0.945 Cu) left MSB 8 0.16u short above, because the N side's LSB node
-came out lighter than the P side's in the drawing and its bias about 0.17u higher. A padding cap of
-about 1.1 Cu moved every bias down by about 3% and closed it. The cap is a little over one unit. A
-cap under 1 Cu together with one more whole unit would have needed a plate of under 0.5 um, below the
-kit's smallest MIM.
+An earlier version of this table had every margin at zero or above (MSB 9 0.49u below). Its biases came
+from the charge-sharing reference before its slots were lengthened, when T followed B9 by 19 ns and read
+4% heavy at tt and about 8% at ss_cold from B9's settling tail. Each exactly trimmed MSB doubles that
+error for the next, so MSB 9's bias read 0.6u high at tt and 1.3u high at ss_cold. With 80 ns slots T
+reads within 0.2% of B0 at every corner, and the biases above are the corrected ones.
+
+MSB 8 cannot be centred by the padding alone: its spread on each side (7.2u) and the span of its bias
+over corners and sides (1.56u) fill its 15.5u range and the half steps exactly, so centring it leaves it
+no margin either way. MSB 9 has 1.08u to spare above and would close with its bias 0.9u higher. The
+remedies are a sixth trim bit on MSB 8 or a smaller test error (the inherited residuals are the
+largest term). Neither is made yet, and the item stands in signoff/pending.
+
+The worst case stacks 4 sigma of mismatch, 3 sigma of word noise and the largest residual on every lower
+word at once. In the runs that were made, no trim came near an end: over the nine calib runs of the
+sign-off run MSB 8 was written 10 to 18 and MSB 9 19 to 34, and over the 63 model runs (20 mismatch
+samples at each corner, with the model's word noise) MSB 8 9 to 19 and MSB 9 18 to 38.
 
 ## Residue range
 
