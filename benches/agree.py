@@ -17,16 +17,7 @@ from elements import MSBS, SIDES  # noqa: E402
 
 def transistor_codes(env, work):
     """calib's converter run alone: the tester trims the array, then the DC inputs are converted."""
-    vvp = work / "calib_top.vvp"
-    sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "benches" / "calib_top.sv"]
-    subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={calib.MEAS_CYCLE}",
-                    f"-Pcalib_top.CODES={calib.CONVERSIONS}", "-o", str(vvp)]
-                   + [str(s) for s in sources], check=True)
-    deck = work / "converter.spice"
-    deck.write_text(calib.converter_deck(env, vvp.name))
-    text = calib.run_ngspice(deck, work / "converter.log", timeout_s=3600)
-    records = measure.parse_records(text)
-    calib.check_schedule(records["codes"], records["before"])
+    records = calib.run_converter(env, work)
     codes = [code["code"] for code in records["codes"]]
     trims = {(word["side"], word["msb"]): word["trim"] for word in records["words"]}
     return codes, trims

@@ -225,15 +225,24 @@ def check_schedule(codes, before):
             raise BenchError(f"conversion {code['n']} sampled at {sample:.0f} ns, outside its input")
 
 
-def main():
-    env = environment()
-    work = env["dir"]
-
+def run_converter(env, work):
+    """The tester's trim and the DC conversions on transistors, with the records checked."""
     vvp = work / "calib_top.vvp"
     sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "benches" / "calib_top.sv"]
     subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={MEAS_CYCLE}",
                     f"-Pcalib_top.CODES={CONVERSIONS}", "-o", str(vvp)]
                    + [str(s) for s in sources], check=True)
+    deck = work / "converter.spice"
+    deck.write_text(converter_deck(env, vvp.name))
+    text = run_ngspice(deck, work / "converter.log", timeout_s=3600)
+    records = measure.parse_records(text)
+    check_schedule(records["codes"], records["before"])
+    return records
+
+
+def main():
+    env = environment()
+    work = env["dir"]
 
     cs_deck = work / "charge_sharing.spice"
     cs_deck.write_text(charge_sharing_deck(env))
@@ -241,12 +250,8 @@ def main():
     weights = measure.parse_steps(cs_text, vstep=STEP_VOLTS)
     vcmt_settled = measure.parse_named(cs_text, "vcmt_settled")
 
-    deck = work / "converter.spice"
-    deck.write_text(converter_deck(env, vvp.name))
-    text = run_ngspice(deck, work / "converter.log", timeout_s=3600)
-    records = measure.parse_records(text)
+    records = run_converter(env, work)
     trims = records["trims"]
-    check_schedule(records["codes"], records["before"])
     cpu_minutes = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
     test_error, worst_word = measure.testmode_error(records["words"], weights, trims)
