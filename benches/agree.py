@@ -25,13 +25,7 @@ def transistor_codes(env, work):
 
 def model_codes(env, work):
     """The model with parameters from this run's block simulations, trimmed by its own test words."""
-    array_text = model.run_ngspice(work / "array.spice", model.array_deck(env))
-    weights, _, ktc, _ = model.transfers(env, array_text)
-    comp = model.comparator(env, work)
-    deck, sampled = model.sampler_deck(env)
-    track = model.tracking(env, model.run_ngspice(work / "sampler.spice", deck), sampled, weights)
-    params = work / "model.params"
-    model.write_params(params, env, weights, comp, ktc, track)
+    params = model.block_parameters(env, work)[0]
 
     inputs = work / "dc.inputs"
     inputs.write_text("".join(f"{volts:.6f}\n" for volts in calib.INPUTS))

@@ -511,6 +511,18 @@ def cpu_seconds():
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
+def block_parameters(env, work):
+    """Block simulations at this corner and sample, and the model's parameter file written from them."""
+    array_text = run_ngspice(work / "array.spice", array_deck(env))
+    weights, scales, ktc, top_capacitance = transfers(env, array_text)
+    comp = comparator(env, work)
+    deck, sampled = sampler_deck(env)
+    track = tracking(env, run_ngspice(work / "sampler.spice", deck), sampled, weights)
+    params = work / "model.params"
+    write_params(params, env, weights, comp, ktc, track)
+    return params, weights, scales, ktc, top_capacitance, comp, track
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--ramp-hits", type=int, default=20, help="conversions a code on the ramp")
@@ -524,14 +536,7 @@ def main(argv=None):
     env = environment()
     work = env["dir"]
 
-    array_text = run_ngspice(work / "array.spice", array_deck(env))
-    weights, scales, ktc, top_capacitance = transfers(env, array_text)
-    comp = comparator(env, work)
-    deck, sampled = sampler_deck(env)
-    track = tracking(env, run_ngspice(work / "sampler.spice", deck), sampled, weights)
-
-    params = work / "model.params"
-    write_params(params, env, weights, comp, ktc, track)
+    params, weights, scales, ktc, top_capacitance, comp, track = block_parameters(env, work)
     blocks_cpu = cpu_seconds()
     words, offset_before = run_model(env, work, params, args.ramp_hits, args.sine_points, args.simulator)
 
