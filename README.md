@@ -29,7 +29,7 @@ table.
 ## Results
 
 Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of this revision (`bash .ci/run`
-with an empty HOME, 2026-12-22). The whole CI run took 21.1 minutes of wall time on 8 cores, and
+with an empty HOME, 2026-12-22). The whole CI run took 22.2 minutes of wall time on 8 cores, and
 `signoff run` ended SIGNOFF PASS on all three configurations. The worst case of every corner and sample
 that the row names is given, with where it occurred and what was simulated. signoff labels every row
 "met on the schematic" because the sampler, the reference drivers and the bias block are schematics;
@@ -69,8 +69,8 @@ ciel_probe the planted logic fault is caught by logic_bench (62 failures) and th
 model_sndr (51.6 dB at ss_cold).
 
 Each of the nine calib runs (ten test words, the charge-sharing reference and eight conversions on
-transistors) took 7.8 to 8.7 minutes of CPU on one thread in that CI run; the run at tt took 8.04
-minutes. A model run, block simulations included, took 26 to 39 seconds, and the agree run 7.0 minutes.
+transistors) took 8.0 to 9.2 minutes of CPU on one thread in that CI run; the run at tt took 7.97
+minutes. A model run, block simulations included, took 27 to 41 seconds, and the agree run 7.8 minutes.
 IBIAS is drawn from VDD through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD)
 and once for the generator that supplies it.
 
