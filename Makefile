@@ -6,6 +6,7 @@ BUILD := build
 
 RTL := rtl/sar_logic.sv
 CALIB_TOP := benches/calib_top.sv
+TESTER := benches/tester.sv
 
 .PHONY: all netlists rtl layout test signoff check demo sampler-corners crossings logic-cases flow clean
 
@@ -16,14 +17,14 @@ netlists:
 
 rtl: $(BUILD)/calib_top.vvp $(BUILD)/sar_logic.vvp $(BUILD)/logic_top.vvp $(BUILD)/logic_reset.vvp
 
-$(BUILD)/calib_top.vvp: $(RTL) $(CALIB_TOP) | $(BUILD)
-	iverilog -g2012 -o $@ $(RTL) $(CALIB_TOP)
+$(BUILD)/calib_top.vvp: $(TESTER) $(RTL) $(CALIB_TOP) | $(BUILD)
+	iverilog -g2012 -o $@ $(TESTER) $(RTL) $(CALIB_TOP)
 
-$(BUILD)/sar_logic.vvp: $(RTL) tests/rtl/tb_sar_logic.sv | $(BUILD)
-	iverilog -g2012 -o $@ $(RTL) tests/rtl/tb_sar_logic.sv
+$(BUILD)/sar_logic.vvp: $(TESTER) $(RTL) tests/rtl/tb_sar_logic.sv | $(BUILD)
+	iverilog -g2012 -o $@ $(TESTER) $(RTL) tests/rtl/tb_sar_logic.sv
 
-$(BUILD)/logic_top.vvp: $(RTL) model/ciel_probe_model.sv benches/logic_top.sv | $(BUILD)
-	iverilog -g2012 -o $@ $(RTL) model/ciel_probe_model.sv benches/logic_top.sv
+$(BUILD)/logic_top.vvp: $(TESTER) $(RTL) model/ciel_probe_model.sv benches/logic_top.sv | $(BUILD)
+	iverilog -g2012 -o $@ $(TESTER) $(RTL) model/ciel_probe_model.sv benches/logic_top.sv
 
 $(BUILD)/logic_reset.vvp: $(RTL) benches/logic_reset.sv | $(BUILD)
 	iverilog -g2012 -o $@ $(RTL) benches/logic_reset.sv

@@ -1,5 +1,6 @@
 """calib bench: test-mode trim and DC conversions of the whole converter on transistors."""
 
+import argparse
 import os
 import pathlib
 import resource
@@ -15,6 +16,8 @@ from gen_adc_core import SAMPLER_LOADS, WIRES  # noqa: E402
 
 CYCLE_NS = 125.0
 MEAS_CYCLE = 296   # the conversion before trim and the ten words end near cycle 290
+WORD_CYCLES = 28   # a test word and the cycle before it take 27 cycles
+TESTED_MSBS = 10
 CONVERSIONS = 7
 INPUTS = [0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]
 INPUT_CM = 0.6
@@ -124,10 +127,15 @@ def charge_sharing_deck(env):
 
 # Whole converter
 
-def input_pwl(polarity):
+def measurement_cycle(words):
+    """Cycle at which the conversions restart, after the words that the tester reads."""
+    return MEAS_CYCLE + (words - 1) * TESTED_MSBS * WORD_CYCLES
+
+
+def input_pwl(polarity, meas_cycle):
     """Differential DC inputs, changed halfway through the conversion before the one that samples them."""
     points = [(0.0, INPUT_CM)]
-    start = (MEAS_CYCLE + PRETRACK_CYCLES) * CYCLE_NS
+    start = (meas_cycle + PRETRACK_CYCLES) * CYCLE_NS
     for n, volts in enumerate(INPUTS):
         change = start + (n - 0.5) * SLOT_CYCLES * CYCLE_NS
         level = INPUT_CM + polarity * volts / 2
@@ -146,11 +154,11 @@ def bridges(digital, analog, width=50):
     return lines
 
 
-def converter_deck(env, vvp):
+def converter_deck(env, vvp, meas_cycle):
     vdd, vref = env["vdd"], env["vref"]
     outputs = logic_outputs()
     digital = [f"d_{name.lower()}" for name in outputs]
-    stop = (MEAS_CYCLE + PRETRACK_CYCLES + (CONVERSIONS + 0.5) * SLOT_CYCLES) * CYCLE_NS
+    stop = (meas_cycle + PRETRACK_CYCLES + (CONVERSIONS + 0.5) * SLOT_CYCLES) * CYCLE_NS
     lines = [
         "* ciel-probe calib bench, whole converter with sar_logic in d_cosim",
         f".include {env['header']}",
@@ -165,9 +173,9 @@ def converter_deck(env, vvp):
         "rref vref_source AREF 2",
         f"ibias IBIAS 0 {IBIAS_AMPS}",
         "rbias IBIAS 0 1meg",
-        f"vinp vinp_source 0 {input_pwl(+1)}",
+        f"vinp vinp_source 0 {input_pwl(+1, meas_cycle)}",
         f"rinp vinp_source VINP {SOURCE_OHMS}",
-        f"vinn vinn_source 0 {input_pwl(-1)}",
+        f"vinn vinn_source 0 {input_pwl(-1, meas_cycle)}",
         f"rinn vinn_source VINN {SOURCE_OHMS}",
         "",
         "* 8 MHz clock with 1 ns edges",
@@ -210,11 +218,11 @@ def converter_deck(env, vvp):
     return "\n".join(lines) + "\n"
 
 
-def check_schedule(codes, before):
+def check_schedule(codes, before, meas_cycle):
     """Every code must come from a sample taken after its input settled and before the next change."""
     if [c["n"] for c in codes] != list(range(CONVERSIONS)):
         raise BenchError(f"expected {CONVERSIONS} codes, got {[c['n'] for c in codes]}")
-    start = (MEAS_CYCLE + PRETRACK_CYCLES) * CYCLE_NS
+    start = (meas_cycle + PRETRACK_CYCLES) * CYCLE_NS
     if before["t_sample_ns"] >= start - 0.5 * SLOT_CYCLES * CYCLE_NS:
         raise BenchError("the conversion before trim sampled after the input left 0 V")
     for code in codes:
@@ -225,22 +233,33 @@ def check_schedule(codes, before):
             raise BenchError(f"conversion {code['n']} sampled at {sample:.0f} ns, outside its input")
 
 
-def run_converter(env, work):
+def run_converter(env, work, words=1):
     """The tester's trim and the DC conversions on transistors, with the records checked."""
     vvp = work / "calib_top.vvp"
-    sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "benches" / "calib_top.sv"]
-    subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={MEAS_CYCLE}",
-                    f"-Pcalib_top.CODES={CONVERSIONS}", "-o", str(vvp)]
+    meas_cycle = measurement_cycle(words)
+    sources = [ROOT / "benches" / "tester.sv", ROOT / "rtl" / "sar_logic.sv",
+               ROOT / "benches" / "calib_top.sv"]
+    subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={meas_cycle}",
+                    f"-Pcalib_top.CODES={CONVERSIONS}", f"-Pcalib_top.WORDS={words}", "-o", str(vvp)]
                    + [str(s) for s in sources], check=True)
     deck = work / "converter.spice"
-    deck.write_text(converter_deck(env, vvp.name))
-    text = run_ngspice(deck, work / "converter.log", timeout_s=3600)
+    deck.write_text(converter_deck(env, vvp.name, meas_cycle))
+    text = run_ngspice(deck, work / "converter.log", timeout_s=3600 * words)
     records = measure.parse_records(text)
-    check_schedule(records["codes"], records["before"])
+    check_schedule(records["codes"], records["before"], meas_cycle)
+    if any(len(word["errs"]) != words for word in records["words"]):
+        raise BenchError(f"the tester did not read {words} words on every MSB")
     return records
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--words", type=int, default=1,
+                        help="test words read on each MSB; the production tester reads four")
+    args = parser.parse_args(argv)
+    if args.words < 1:
+        raise BenchError("--words must be positive")
+
     env = environment()
     work = env["dir"]
 
@@ -250,7 +269,7 @@ def main():
     weights = measure.parse_steps(cs_text, vstep=STEP_VOLTS)
     vcmt_settled = measure.parse_named(cs_text, "vcmt_settled")
 
-    records = run_converter(env, work)
+    records = run_converter(env, work, args.words)
     trims = records["trims"]
     cpu_minutes = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
@@ -282,6 +301,11 @@ def main():
         print(f"err_{tag}_lsb = {word['err'] / 8:.4f}")
         print(f"weight_err_{tag}_lsb = {truth:.4f}")
         print(f"trim_{tag} = {word['trim']}")
+    if args.words > 1:
+        spread = max(max(word["errs"]) - min(word["errs"]) for word in records["words"])
+        print(f"word_spread_counts = {spread}")
+        for word in records["words"]:
+            print(f"# words {word['side']}{word['msb']}: {', '.join(str(e) for e in word['errs'])}")
     for volts, code, error in zip(INPUTS[1:], [c["code"] for c in records["codes"][1:]], errors):
         print(f"# input {volts:+.2f} V: code {code}, error {error:+.3f} LSB")
     print(f"# worst test word: side {worst_word[0]}, MSB {worst_word[1]}")

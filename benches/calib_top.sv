@@ -3,7 +3,10 @@
 // Digital side of the calib bench, sar_logic with the production tester around it
 module calib_top #(
     parameter int MEAS_CYCLE = 240,
-    parameter int CODES = 7
+    parameter int CODES = 7,
+    // Words read for each MSB. The transients carry no noise and repeat a word, so one word gives the
+    // trim that the tester's sum of tester::WORDS gives; the calib_words bench reads all of them.
+    parameter int WORDS = 1
 ) (
     input  logic [1:0]  in,
     output logic [15:0] out6,
@@ -79,20 +82,8 @@ module calib_top #(
       $display("calib: sample t_ns=%0.3f", $realtime);
   end
 
-  // Trim from one word: clamp(mid - round(err / 2), 0, top), halves rounded away from zero. MSB 9 has
-  // six trim bits (mid-code 32), the others five (mid-code 16).
-  function automatic int trim_from_err(input int msb, input int value);
-    int rounded, trim, mid, top;
-    mid = msb == 9 ? 32 : 16;
-    top = 2 * mid - 1;
-    rounded = value >= 0 ? (value + 1) / 2 : -((1 - value) / 2);
-    trim = mid - rounded;
-    return trim < 0 ? 0 : (trim > top ? top : trim);
-  endfunction
-
   // The selection changes while test_en is low, on the edge that ends the previous word
-  task automatic run_word(input logic side, input int msb);
-    int value, trim;
+  task automatic read_word(input logic side, input int msb, output int value);
     test_side = side;
     test_sel = 3'(msb - 5);
     @(negedge clk);
@@ -100,21 +91,33 @@ module calib_top #(
     do @(negedge clk); while (!err_valid);
     value = $signed(err);
     test_en = 1'b0;
-    trim = trim_from_err(msb, value);
+  endtask
+
+  task automatic trim_msb(input logic side, input int msb);
+    int value, sum, trim;
+    string values;
+    sum = 0;
+    values = "";
+    for (int n = 0; n < WORDS; n++) begin
+      read_word(side, msb, value);
+      sum += value;
+      values = tester::word_list(values, value);
+    end
+    trim = tester::trim_code(msb, sum, WORDS);
     if (side)
       trim_n[msb] = 6'(trim);
     else
       trim_p[msb] = 6'(trim);
-    $display("calib: word side=%s msb=%0d err=%0d trim=%0d t_ns=%0.3f",
-             side ? "N" : "P", msb, value, trim, $realtime);
+    $display("calib: word side=%s msb=%0d err=%s trim=%0d t_ns=%0.3f",
+             side ? "N" : "P", msb, values, trim, $realtime);
   endtask
 
   initial begin
     // Assert the reset after time zero so that the asynchronous reset sees an edge
     #0 boot_n = 1'b0;
     for (int k = 5; k < 10; k++) begin
-      trim_p[k] = k == 9 ? 6'd32 : 6'd16;
-      trim_n[k] = k == 9 ? 6'd32 : 6'd16;
+      trim_p[k] = 6'(tester::mid(k));
+      trim_n[k] = 6'(tester::mid(k));
     end
     repeat (2) @(posedge clk);
     @(negedge clk);
@@ -127,7 +130,7 @@ module calib_top #(
     // Smallest MSB first, P side then N side
     for (int side = 0; side < 2; side++)
       for (int k = 5; k < 10; k++)
-        run_word(side[0], k);
+        trim_msb(side[0], k);
     words_done = 1'b1;
 
     if (!late) begin

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sar_logic.sv"
 MODEL = ROOT / "model" / "ciel_probe_model.sv"
 TOP = ROOT / "benches" / "logic_top.sv"
+TESTER = ROOT / "benches" / "tester.sv"
 RESET = ROOT / "benches" / "logic_reset.sv"
 CASES = ROOT / "tests" / "cases"
 
@@ -89,7 +90,7 @@ def main():
 
     top_image = work / "logic_top.vvp"
     reset_image = work / "logic_reset.vvp"
-    compile_image(top_image, [RTL, MODEL, TOP], work / "iverilog_top.log")
+    compile_image(top_image, [TESTER, RTL, MODEL, TOP], work / "iverilog_top.log")
     compile_image(reset_image, [RTL, RESET], work / "iverilog_reset.log")
 
     checks = 0

@@ -125,11 +125,11 @@ module logic_top;
   endfunction
 
   function automatic int mid(input int k);
-    return k == 9 ? 32 : 16;
+    return tester::mid(k);
   endfunction
 
   function automatic int top(input int k);
-    return k == 9 ? 63 : 31;
+    return tester::top(k);
   endfunction
 
   function automatic int trim_element(input int k, input int j);
@@ -571,9 +571,9 @@ module logic_top;
     test_en = 1'b0;
   endtask
 
-  // Datasheet rule before the clamp, halves rounded away from zero
+  // Datasheet rule before the clamp, on one noiseless word
   function automatic int raw_trim(input int k, input int value);
-    return mid(k) - (value >= 0 ? (value + 1) / 2 : -((1 - value) / 2));
+    return tester::raw_trim(k, value, 1);
   endfunction
 
   function automatic int clamp_trim(input int k, input int trim);

@@ -452,7 +452,7 @@ def write_params(path, env, weights, comp, ktc, track):
     path.write_text("\n".join(lines) + "\n")
 
 
-WORD = re.compile(r"^word ([pn]) (\d) err = (-?\d+) trim = (\d+)$", re.MULTILINE)
+WORD = re.compile(r"^word ([pn]) (\d) err = (-?\d+(?:,-?\d+)*) trim = (\d+)$", re.MULTILINE)
 OFFSET_CODE = re.compile(r"^offset_code = (\d+)$", re.MULTILINE)
 
 
@@ -464,7 +464,8 @@ def sine_cycles(points):
 
 def build_model(work, simulator):
     """Compiles sar_logic, the model and the bench's top, and returns the command that runs them."""
-    sources = [str(ROOT / "rtl" / "sar_logic.sv"), str(ROOT / "model" / "ciel_probe_model.sv"),
+    sources = [str(ROOT / "benches" / "tester.sv"), str(ROOT / "rtl" / "sar_logic.sv"),
+               str(ROOT / "model" / "ciel_probe_model.sv"),
                str(ROOT / "benches" / "model_top.sv")]
     if simulator == "icarus":
         image = work / "model_top.vvp"
@@ -494,12 +495,15 @@ def run_model(env, work, params, ramp_hits, sine_points, simulator):
     for line in text.splitlines():
         if re.search(r"(?i)error|fatal|warning", line):
             raise BenchError(f"model run: {line.strip()}")
-    words = [(side.upper(), int(msb), int(err), int(trim)) for side, msb, err, trim in WORD.findall(text)]
+    words = [(side.upper(), int(msb), [int(e) for e in errs.split(",")], int(trim))
+             for side, msb, errs, trim in WORD.findall(text)]
     if [(w[0], w[1]) for w in words] != [(side, msb) for side in SIDES for msb in MSBS]:
         raise BenchError("test words missing or out of order in the model run")
-    for side, msb, err, trim in words:
-        if measure.trim_code(err, msb) != trim:
-            raise BenchError(f"the tester wrote {trim} on {side}{msb} for err {err}")
+    if len({len(errs) for _, _, errs, _ in words}) != 1:
+        raise BenchError("the model's tester read different numbers of words on its MSBs")
+    for side, msb, errs, trim in words:
+        if measure.trim_code(sum(errs), msb, len(errs)) != trim:
+            raise BenchError(f"the tester wrote {trim} on {side}{msb} for words {errs}")
     offset = OFFSET_CODE.findall(text)
     if len(offset) != 1:
         raise BenchError("no offset before trim in the model run")
@@ -553,8 +557,8 @@ def main(argv=None):
     print(f"sfdr_db = {spec['sfdr_db']:.3f}")
     print(f"thd_db = {spec['thd_db']:.3f}")
     print(f"offset_before_trim_lsb = {offset_before}")
-    for side, msb, err, trim in words:
-        print(f"err_{side.lower()}{msb}_lsb = {err / 8:.4f}")
+    for side, msb, errs, trim in words:
+        print(f"err_{side.lower()}{msb}_lsb = {sum(errs) / len(errs) / 8:.4f}")
         print(f"trim_{side.lower()}{msb} = {trim}")
     trims = {side: [trim for s, _, _, trim in words if s == side] for side in SIDES}
     named = {side: dict(zip(NAMES, weights[side])) for side in SIDES}
@@ -576,7 +580,8 @@ def main(argv=None):
         print(f"ronc_{side.lower()}_spread_ns = {max(taus) - min(taus):.4f}")
     print(f"cpu_seconds = {cpu:.1f}")
 
-    for side, msb, err, trim in words:
+    print(f"# the tester read {len(words[0][2])} words on each MSB")
+    for side, msb, _, trim in words:
         if trim in (0, trim_max(msb)):
             print(f"# trim at an end code: {side}{msb} = {trim}")
     print(f"# worst DNL at code {lin['dnl_code']}, worst INL at the transition into code {lin['inl_code']}, "

@@ -83,21 +83,6 @@ module model_top;
   initial set_input(0.0);
 
   // Tester
-  function automatic int mid(input int k);
-    return k == 9 ? 32 : 16;
-  endfunction
-
-  function automatic int top_code(input int k);
-    return k == 9 ? 63 : 31;
-  endfunction
-
-  function automatic int trim_from_err(input int k, input int value);
-    int rounded, trim;
-    rounded = value >= 0 ? (value + 1) / 2 : -((1 - value) / 2);
-    trim = mid(k) - rounded;
-    return trim < 0 ? 0 : (trim > top_code(k) ? top_code(k) : trim);
-  endfunction
-
   task automatic next_code(output int value);
     int cycles = 0;
     do begin
@@ -128,7 +113,8 @@ module model_top;
   endtask
 
   task automatic trim_array();
-    int value, trim, zero_code;
+    int value, sum, trim, zero_code;
+    string values;
 
     // Offset before trim: the second code at 0 V holds a whole conversion of it
     set_input(0.0);
@@ -138,13 +124,19 @@ module model_top;
 
     for (int side = 0; side < 2; side++)
       for (int k = 5; k < 10; k++) begin
-        run_word(side[0], k, value);
-        trim = trim_from_err(k, value);
+        sum = 0;
+        values = "";
+        for (int n = 0; n < tester::WORDS; n++) begin
+          run_word(side[0], k, value);
+          sum += value;
+          values = tester::word_list(values, value);
+        end
+        trim = tester::trim_code(k, sum, tester::WORDS);
         if (side)
           trim_n[k] = 6'(trim);
         else
           trim_p[k] = 6'(trim);
-        $display("word %s %0d err = %0d trim = %0d", side ? "n" : "p", k, value, trim);
+        $display("word %s %0d err = %s trim = %0d", side ? "n" : "p", k, values, trim);
       end
   endtask
 
@@ -236,8 +228,8 @@ module model_top;
 
   initial begin
     for (int k = 5; k < 10; k++) begin
-      trim_p[k] = 6'(mid(k));
-      trim_n[k] = 6'(mid(k));
+      trim_p[k] = 6'(tester::mid(k));
+      trim_n[k] = 6'(tester::mid(k));
     end
     repeat (4) @(negedge clk);
     rst_n = 1'b1;

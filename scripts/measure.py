@@ -21,9 +21,9 @@ def round_half_away(value):
     return int(math.floor(abs(value) + 0.5)) * (1 if value >= 0 else -1)
 
 
-def trim_code(err_word, msb):
-    """Trim the tester writes: err_word counts 0.125 LSB, a trim step is 0.25 LSB."""
-    return min(max(trim_mid(msb) - round_half_away(err_word / 2.0), 0), trim_max(msb))
+def trim_code(err_sum, msb, words=1):
+    """Trim the tester writes from the sum of its words: a word counts 0.125 LSB, a trim step 0.25 LSB."""
+    return min(max(trim_mid(msb) - round_half_away(err_sum / (2.0 * words)), 0), trim_max(msb))
 
 
 # Simulator log
@@ -49,7 +49,7 @@ def check_simulation_log(text, name):
 # Tester records
 
 NUMBER = r"([-+0-9.eE]+)"
-WORD = re.compile(rf"^calib: word side=([PN]) msb=(\d+) err=(-?\d+) trim=(\d+) t_ns={NUMBER}$")
+WORD = re.compile(rf"^calib: word side=([PN]) msb=(\d+) err=(-?\d+(?:,-?\d+)*) trim=(\d+) t_ns={NUMBER}$")
 CODE = re.compile(rf"^calib: code n=(\d+) code=(\d+) t_sample_ns={NUMBER} t_ns={NUMBER}$")
 BEFORE = re.compile(rf"^calib: before code=(\d+) t_sample_ns={NUMBER} t_ns={NUMBER}$")
 SAMPLE = re.compile(rf"^calib: sample t_ns={NUMBER}$")
@@ -67,8 +67,11 @@ def parse_records(text):
             continue
         line = raw[raw.index("calib:"):].strip()
         if match := WORD.match(line):
-            side, msb, err, trim, time = match.groups()
-            words.append({"side": side, "msb": int(msb), "err": int(err), "trim": int(trim),
+            side, msb, errs, trim, time = match.groups()
+            errs = [int(x) for x in errs.split(",")]
+            # a single word stays an integer; the mean of several is what the trim follows
+            err = errs[0] if len(errs) == 1 else sum(errs) / len(errs)
+            words.append({"side": side, "msb": int(msb), "err": err, "errs": errs, "trim": int(trim),
                           "t_ns": float(time)})
         elif match := CODE.match(line):
             index, code, sample, time = match.groups()
@@ -100,11 +103,13 @@ def parse_records(text):
     expected = [(side, msb) for side in SIDES for msb in MSBS]
     if order != expected:
         raise MeasureError(f"test words out of order or missing: {order}")
+    if len({len(word["errs"]) for word in words}) != 1:
+        raise MeasureError("the MSBs were tested with different numbers of words")
     for word in words:
         if trims[word["side"]][word["msb"] - 5] != word["trim"]:
             raise MeasureError(f"trim record disagrees with word {word}")
-        if trim_code(word["err"], word["msb"]) != word["trim"]:
-            raise MeasureError(f"tester wrote trim {word['trim']} for err {word['err']}")
+        if trim_code(sum(word["errs"]), word["msb"], len(word["errs"])) != word["trim"]:
+            raise MeasureError(f"tester wrote trim {word['trim']} for err {word['errs']}")
     return {"words": words, "codes": codes, "trims": trims, "before": before, "samples": samples}
 
 

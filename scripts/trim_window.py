@@ -32,8 +32,9 @@ CROSSED_E = 0.0015
 TEST_ERROR_LSB = 0.153
 
 # Comparator noise in one word, in LSB rms: 0.09 LSB at 0.25 mV, scaled to the extracted comparator's
-# largest .noise estimate of 0.232 mV (ff_hot, 125 C)
+# largest .noise estimate of 0.232 mV (ff_hot, 125 C). The tester sums four words on each MSB.
 WORD_NOISE_LSB = 0.09 * 0.232 / 0.25
+TESTER_WORDS = 4
 NOISE_SIGMAS = 3
 
 # Mismatch of the kit's MIM: sigma in percent times the square root of the area in um^2
@@ -67,7 +68,7 @@ def mismatch_sigma_u(msb):
 def window():
     rows = []
     residual_u = TRIM_STEP_U / 2 + 2 * TEST_ERROR_LSB
-    word_noise_u = 2 * WORD_NOISE_LSB
+    word_noise_u = 2 * WORD_NOISE_LSB / math.sqrt(TESTER_WORDS)
     for msb in range(5, 10):
         tt = sum(BIAS_U[msb][:2]) / 2
         crossed = 32 * 2 ** (msb - 5) * CROSSED_E

@@ -72,6 +72,16 @@ def test_trim_code_of_the_six_bit_msb():
     assert measure.trim_code(200, 9) == 0
 
 
+def test_trim_code_follows_the_mean_of_several_words():
+    assert measure.trim_code(32, 5, 4) == 12     # four words of +8
+    assert measure.trim_code(11, 5, 4) == 15     # mean 2.75 counts, 1.375 steps
+    assert measure.trim_code(12, 5, 4) == 14     # 1.5 steps rounds away from zero
+    assert measure.trim_code(-12, 5, 4) == 18
+    assert measure.trim_code(-13, 5, 4) == 18
+    assert measure.trim_code(-11, 5, 4) == 17
+    assert measure.trim_code(-400, 9, 4) == 63
+
+
 # Charge-sharing weights and test-mode error
 
 def synthetic_weights(heavy_msb=None, extra_u=0.0, side="P"):
@@ -190,6 +200,40 @@ def test_parse_records_rejects_a_garbled_line():
     text = (CASES / "calib_records.log").read_text().replace("side=N msb=7", "side=Q msb=7")
     with pytest.raises(MeasureError):
         measure.parse_records(text)
+
+
+def repeated_words(text, times):
+    """The same records with every word read `times` times over."""
+    lines = []
+    for line in text.splitlines():
+        if " word " in line:
+            err = line.split("err=")[1].split()[0]
+            line = line.replace(f"err={err} ", "err=" + ",".join([err] * times) + " ")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_records_reads_several_words_a_msb():
+    records = measure.parse_records(repeated_words((CASES / "calib_records.log").read_text(), 4))
+    assert records["words"][0]["errs"] == [2, 2, 2, 2]
+    assert records["words"][0]["err"] == pytest.approx(2.0)
+    assert records["trims"]["P"] == [15, 14, 12, 8, 12]
+
+
+def test_parse_records_checks_the_trim_against_the_mean_of_the_words():
+    text = repeated_words((CASES / "calib_records.log").read_text(), 4)
+    mixed = text.replace("msb=5 err=2,2,2,2 trim=15", "msb=5 err=3,3,3,2 trim=15", 1)
+    assert measure.parse_records(mixed)["words"][0]["err"] == pytest.approx(2.75)
+    # the first word alone (3 counts, 1.5 steps) would give 14
+    first_only = mixed.replace("err=3,3,3,2 trim=15", "err=3,3,3,2 trim=14").replace("trims P=15,", "trims P=14,")
+    with pytest.raises(MeasureError):
+        measure.parse_records(first_only)
+
+
+def test_parse_records_rejects_words_of_unequal_count():
+    text = (CASES / "calib_records.log").read_text()
+    with pytest.raises(MeasureError):
+        measure.parse_records(text.replace("msb=5 err=2 trim=15", "msb=5 err=2,2 trim=15", 1))
 
 
 def test_parse_records_rejects_a_cut_log():

@@ -69,11 +69,11 @@ module tb_sar_logic;
   endfunction
 
   function automatic int mid(input int k);
-    return k == 9 ? 32 : 16;
+    return tester::mid(k);
   endfunction
 
   function automatic int top(input int k);
-    return k == 9 ? 63 : 31;
+    return tester::top(k);
   endfunction
 
   function automatic int trim_element(input int k, input int j);
@@ -270,12 +270,6 @@ module tb_sar_logic;
 
   initial verbose = $test$plusargs("verbose");
 
-  function automatic int trim_from_err(input int k, input int value);
-    int rounded, trim;
-    rounded = value >= 0 ? (value + 1) / 2 : -((1 - value) / 2);
-    trim = mid(k) - rounded;
-    return trim < 0 ? 0 : (trim > top(k) ? top(k) : trim);
-  endfunction
 
   // Weight of MSB k with its trim at mid-code minus everything below it, with the present trims
   function automatic real mid_error(input logic side, input int k);
@@ -340,7 +334,7 @@ module tb_sar_logic;
     for (int side = 0; side < 2; side++) begin
       for (int k = 5; k < 10; k++) begin
         run_word(side[0], k, 0, value);
-        trim = trim_from_err(k, value);
+        trim = tester::trim_code(k, value, 1);
         if (side) trim_n[k] = 6'(trim);
         else      trim_p[k] = 6'(trim);
         residual = mid_error(side[0], k) - 0.5 * (mid(k) - trim);
