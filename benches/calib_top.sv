@@ -4,8 +4,8 @@
 module calib_top #(
     parameter int MEAS_CYCLE = 240,
     parameter int CODES = 7,
-    // Words read for each MSB. The transients carry no noise and repeat a word, so one word gives the
-    // trim that the tester's sum of tester::WORDS gives; the calib_words bench reads all of them.
+    // Words read for each MSB. The transients carry no noise and repeat a word to within a count, so
+    // calib trims from one word as from tester::WORDS equal ones; the calib_words bench reads them all.
     parameter int WORDS = 1
 ) (
     input  logic [1:0]  in,
