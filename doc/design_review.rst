@@ -170,11 +170,12 @@ design run otherwise.
      - risks model_dnl, model_missing_codes, dc_code_error
      - The bias e is 1/32 with a bridge of 5 units, MSB 9 has a sixth trim bit (16 units), and the
        residue conversion has a seventh bit of 32 whole units of the converting side's own trims
-       (R9_5, R9_4 and R8_4), so it spans +-32u.
-     - The trim window note, with every margin, from the extracted array. calib prints every trim.
-       Status: open. With the biases of the corrected charge-sharing reference, the worst-case sum of
-       the window leaves MSB 7, 8 and 9 short below by 0.01, 0.22 and 0.89u (the trim window note).
-       No trim reached an end code over the nine calib runs and the 63 model runs.
+       (R9_5, R9_4 and R8_4), so it spans +-32u. The tester sums four words on each MSB and trims
+       from their mean, which halves the comparator noise that the upper trims inherit.
+     - The trim window note, with every margin, from the extracted array. calib prints every trim,
+       the model's tester reads four noisy words, and calib_words reads four on transistors at tt.
+       Status: closed. Every margin is at zero or above, the smallest 0.26u (MSB 5 below). With one
+       word the same sum left MSB 7, 8 and 9 short below by 0.01, 0.22 and 0.89u.
    * - DR16
      - The offset before trim was not reported.
      - blocks a datasheet item
