@@ -28,8 +28,8 @@ table.
 
 ## Results
 
-Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of this revision (`bash .ci/run`
-with an empty HOME, 2026-12-22). The whole CI run took 22.2 minutes of wall time on 8 cores, and
+Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of a6a63ff (`bash .ci/run`
+with an empty HOME, 2026-12-22); the commits after it change only the documentation and its plots. The whole CI run took 23.3 minutes of wall time on 8 cores, and
 `signoff run` ended SIGNOFF PASS on all three configurations. The worst case of every corner and sample
 that the row names is given, with where it occurred and what was simulated. signoff labels every row
 "met on the schematic" because the sampler, the reference drivers and the bias block are schematics;
@@ -44,14 +44,14 @@ the array and the comparator in those runs are the extracted layouts.
 | dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
 | comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |
-| model_dnl | at most 0.8 LSB | 0.6499 LSB | ff_hot sample 7 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_dnl | at most 0.8 LSB | 0.55 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | model_missing_codes | at most 0  | 0 | tt sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_inl | at most 1.5 LSB | 0.572 LSB | ff_hot sample 9 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr | at least 58 dB | 60.349 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr_stretch | at least 60 dB | 60.349 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_inl | at most 1.5 LSB | 0.4443 LSB | ss_cold sample 11 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr | at least 58 dB | 60.313 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr_stretch | at least 60 dB | 60.313 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | supply_analog | at most 200 uA | 110.69 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | supply_logic | at most 200 uA | 85.5 uA | tt | met | routed netlist of sar_logic |
-| model_agreement | at most 1 LSB | 1 LSB | tt | met | model and transistors |
+| model_agreement | at most 1 LSB | 0 LSB | tt | met | model and transistors |
 | logic_bench | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | logic_reset | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | flow_violations | at most 0  | 0 | tt | met | routed netlist of sar_logic |
@@ -66,11 +66,14 @@ ends SIGNOFF PASS on signoff/cdac.toml (DRC with KLayout and Magic, LVS of 380 d
 capacitance extraction, its own row, and a planted layout fault that LVS catches) and on
 signoff/comparator.toml (the same checks, and a planted circuit fault that comp_delay catches). On
 ciel_probe the planted logic fault is caught by logic_bench (62 failures) and the planted sampler fault by
-model_sndr (51.6 dB at ss_cold).
+model_sndr (51.7 dB at ss_cold).
 
 Each of the nine calib runs (ten test words, the charge-sharing reference and eight conversions on
-transistors) took 8.0 to 9.2 minutes of CPU on one thread in that CI run; the run at tt took 7.97
-minutes. A model run, block simulations included, took 27 to 41 seconds, and the agree run 7.8 minutes.
+transistors) took 8.0 to 9.6 minutes of CPU on one thread in that CI run; the run at tt took 7.97
+minutes. A model run, block simulations included, took 28 to 53 seconds, and the agree run 8.75 minutes.
+The production tester reads four words on each MSB and trims from their sum. The model's tester does
+the same with its noise, while calib reads one word, because a noiseless transient repeats it to within
+a count (the calib_words bench, outside CI, and the trim window note).
 IBIAS is drawn from VDD through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD)
 and once for the generator that supplies it.
 

@@ -44,8 +44,8 @@ of the capacitors below it, so the trim only adds weight. The mid-code (16, or 3
 units (16 for MSB 9). The trims written differ from part to part. Each MSB is trimmed against the trims
 already written below it, so a word that rounds one count differently on MSB 5 moves every trim above it,
 doubling at each MSB. At tt without mismatch, the transistor-level converter wrote 2, 4, 8, 16 and 32 on
-the P side, where the model wrote 1, 2, 4, 9 and 18, and both then convert the same DC inputs to within one
-code (the agree bench).
+the P side, where the model wrote 1, 3, 6, 12 and 24, and both then convert the same DC inputs to the
+same codes (the agree bench).
 
 A rising edge of test_en runs one test word on the MSB and side that test_sel and test_side name. The
 word abandons any conversion in progress. It compares the MSB, with its own trim at mid-code, against the
@@ -68,14 +68,19 @@ is compared with the trims below it already in place.
    once. That code less 512 is the offset before trim, which is reported and not corrected.
 2. For the P side, then the N side, and for k = 5, 6, 7, 8, 9:
    1. With test_en low, set test_side and test_sel = k - 5.
-   2. Raise test_en and wait for err_valid.
-   3. Lower test_en and write TRIM = clamp(mid - round(err / 2), 0, top) into that MSB's trim word,
-      with mid = 16 and top = 31 for MSBs 5 to 8 and mid = 32 and top = 63 for MSB 9, rounding halves
-      away from zero. For example, err = +8 gives 12 on MSB 5 and err = -3 gives 34 on MSB 9.
+   2. Four times: raise test_en, wait for err_valid, lower test_en and add err to a sum S.
+   3. Write TRIM = clamp(mid - round(S / 8), 0, top) into that MSB's trim word, with mid = 16 and
+      top = 31 for MSBs 5 to 8 and mid = 32 and top = 63 for MSB 9, rounding halves away from zero.
+      For example, S = +32 (four words of +8, 1 LSB heavy) gives 12 on MSB 5, and S = -12 gives 34 on
+      MSB 9.
 3. Keep the ten trim words on the pins.
 
+The four words of one MSB differ only by the comparator's noise, about 0.08 LSB rms a word, and their sum
+halves that noise in the trim. The trims of the upper MSBs inherit it from every trim below them, and the
+trim window of MSBs 8 and 9 is closed only with the sum of four (trim window note).
+
 A word takes 24 clock cycles (3 µs): eight cycles of reset, seven residue decisions, half a cycle of
-reset of the top plates alone and seven more decisions. The ten words take about 31 µs with the
+reset of the top plates alone and seven more decisions. The forty words take about 135 µs with the
 handshake. The residue is converted on the other side's LSB node over ±32 units, with the top step made
 of that side's own trim capacitors R9_5, R9_4 and R8_4. The offset after trim is the code at zero input
 less 512.
@@ -96,14 +101,14 @@ where it occurred. Rows on calib take 2 mismatch samples a corner, the model's l
 | dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
 | comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |
-| model_dnl | at most 0.8 LSB | 0.6499 LSB | ff_hot sample 7 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_dnl | at most 0.8 LSB | 0.55 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | model_missing_codes | at most 0  | 0 | tt sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_inl | at most 1.5 LSB | 0.572 LSB | ff_hot sample 9 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr | at least 58 dB | 60.349 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr_stretch | at least 60 dB | 60.349 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_inl | at most 1.5 LSB | 0.4443 LSB | ss_cold sample 11 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr | at least 58 dB | 60.313 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr_stretch | at least 60 dB | 60.313 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | supply_analog | at most 200 uA | 110.69 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | supply_logic | at most 200 uA | 85.5 uA | tt | met | routed netlist of sar_logic |
-| model_agreement | at most 1 LSB | 1 LSB | tt | met | model and transistors |
+| model_agreement | at most 1 LSB | 0 LSB | tt | met | model and transistors |
 | logic_bench | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | logic_reset | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | flow_violations | at most 0  | 0 | tt | met | routed netlist of sar_logic |
@@ -125,8 +130,8 @@ Other figures of the same run:
 |---|---|---|
 | Offset before trim | 7 to 9 LSB over the nine calib runs (8 at tt), 3 to 10 LSB over the 63 model runs | calib, model |
 | Offset after trim | -2 to 0 LSB over the nine calib runs (-1 at tt) | calib |
-| Trims written, model, 63 runs | MSB 5: 1 to 3, MSB 6: 2 to 4, MSB 7: 4 to 9, MSB 8: 9 to 19, MSB 9: 18 to 38; none at an end code | model |
-| SNDR over the 60 mismatch samples | 59.53 dB at worst (ff_hot sample 15) | model |
+| Trims written, model, 63 runs | MSB 5: 1 to 2, MSB 6: 2 to 5, MSB 7: 5 to 9, MSB 8: 10 to 18, MSB 9: 20 to 36; none at an end code | model |
+| SNDR over the 60 mismatch samples | 59.95 dB at worst (ff_hot sample 1) | model |
 | VCMT deviation with mismatch | 4.52 mV at worst (ss_cold sample 1) | calib |
 | Comparator delay, 1.2 mV after 0.9 V of the other sign | 0.82 to 2.22 ns | comp, extracted comparator |
 
@@ -135,12 +140,12 @@ Other figures of the same run:
 The curves are drawn by `python3 scripts/plot_datasheet.py all doc RUN SWEEP...` from the run named
 under each.
 
-DNL and INL after trim, of the model run with the largest |DNL| (ff_hot sample 7, 0.65 LSB, model bench of the same sign-off run):
+DNL and INL after trim, of the model run with the largest |DNL| (ff_hot sample 1, 0.55 LSB, model bench of the same sign-off run):
 
 ![DNL and INL](model_linearity.png)
 
 Output spectrum of a -0.5 dBFS sine near Nyquist, 4096 points, of the model run with the lowest SNDR
-(ff_hot without mismatch, 60.35 dB, model bench of the same sign-off run):
+(ff_hot without mismatch, 60.31 dB, model bench of the same sign-off run):
 
 ![Spectrum](model_spectrum.png)
 

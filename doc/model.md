@@ -188,8 +188,9 @@ where the small-signal transfers apply, so the model takes the AC values.
 2. sar_logic, the model and benches/model_top.sv in Icarus (`iverilog -g2012`, `vvp`), with the model's
    noise seeded from SIGNOFF_SEED, so that a run repeats:
    - the tester's procedure of the datasheet: reset with every trim at mid-code, one conversion of 0 V
-     for the offset before trim, then the test words from MSB 5 up, P side then N side, each trim
-     written before the next word, with the word's own quantisation and the model's noise;
+     for the offset before trim, then four test words on each MSB from MSB 5 up, P side then N side,
+     each trim written from the sum of its four words before the next MSB is tested, with each word's
+     own quantisation and the model's noise (benches/tester.sv holds the rule);
    - with those trims, a ramp from -VREF - 12 LSB to +VREF + 12 LSB in steps of 1/20 LSB, one
      conversion a step, the input moved while the array is spare so that each conversion sees one level
      (20 960 conversions);
@@ -214,12 +215,14 @@ with `# trim at an end code:`.
 ## Results
 
 The model bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone,
-2026-12-22, Verilator, 63 runs) met every model row: |DNL| 0.65 LSB at worst (ff_hot sample 7), |INL|
-0.57 LSB (ff_hot sample 9), no missing code, and SNDR 60.35 dB at worst without mismatch (ff_hot) and
-59.53 dB at worst over the 60 mismatch samples. No trim landed on an end code. A run took 25 to 43 s of
-CPU. The same run applied tests/faults/sampler_body_delay_tap.patch to a copy and read 51.6 dB at ss_cold.
+2026-12-22, Verilator, 63 runs, four test words on each MSB) met every model row: |DNL| 0.55 LSB at worst
+(ff_hot sample 1), |INL| 0.44 LSB (ss_cold sample 11), no missing code, and SNDR 60.31 dB at worst
+without mismatch (ff_hot) and 59.95 dB at worst over the 60 mismatch samples. No trim landed on an end
+code. A run took 28 to 53 s of CPU. The same run applied tests/faults/sampler_body_delay_tap.patch to a
+copy and read 51.7 dB at ss_cold. The sign-off run before the tester read four words (one word on each
+MSB, same netlists) gave |DNL| 0.65 LSB (ff_hot sample 7), |INL| 0.57 LSB and 59.53 dB over the samples.
 The tables below are the design runs that came before, each on a copy of signoff/ciel_probe.toml with
-this bench added (build/dev/model.toml).
+this bench added (build/dev/model.toml), with a tester that read one word on each MSB.
 
 Model runs with parameters from the schematic sampler, drivers and bias and the extracted array and
 comparator. Each is one `signoff sim build/dev/model.toml model` run in Icarus, with the run folder under

@@ -12,9 +12,10 @@ testbench tests/rtl/tb_sar_logic.sv checks both against a behavioural array and 
   arrives during a word is queued, and its word starts right after the err_valid cycle of the running one.
 - A word abandons a conversion in progress, so that conversion gives no code_valid.
 - test_sel values 5 to 7 are reserved.
-- err is R_B - R_A in units of 0.125 LSB. The tester writes TRIM = clamp(16 - round(err/2), 0, 31), with
-  halves rounded away from zero, smallest MSB first on each side. For example err = +8 (MSB 1 LSB heavy)
-  gives TRIM = 12.
+- err is R_B - R_A in units of 0.125 LSB. The tester sums four words S on each MSB and writes
+  TRIM = clamp(16 - round(S/8), 0, 31), with halves rounded away from zero, smallest MSB first on each side.
+  For example four words of +8 (MSB 1 LSB heavy) give TRIM = 12. The rule is benches/tester.sv, which
+  every bench that trims the array uses.
 
 ## Failures met
 

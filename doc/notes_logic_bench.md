@@ -11,7 +11,7 @@ array implies and not against a second copy of the logic. A separate reset test 
 |---|---|
 | code | A successive approximation over the planted transfers, with the P bits at VREF, the N bits inverted, every enabled trim following its MSB and the termination at ground. On a binary array the ideal quantiser, floor((1023 + 1024 (VINP - VINN) / VREF) / 2 - offset), must agree with it, or the bench itself is wrong |
 | err | The residue search of frames A and B on the converting side's own trims, LSBs and H, against the swap of the tested MSB (with its top trim bit) and everything below it (with the trims on the pins). It must also lie within one count of four times the weight error in units |
-| trim | The tester's rule, TRIM = clamp(mid - round(err / 2), 0, top) with halves away from zero, applied to the word read. An unclamped trim must leave at most half a unit, and none where the planted error sits on the trim grid |
+| trim | The tester's rule on one noiseless word, TRIM = clamp(mid - round(err / 2), 0, top) with halves away from zero, which is what the sum of four equal words gives. An unclamped trim must leave at most half a unit, and none where the planted error sits on the trim grid |
 
 A difference at the comparator within 1e-4 of a unit of zero is a tie, whose decision the case cannot
 predict, so the bench fails such a case rather than guess. On an exact array with no offset every word ends

@@ -27,8 +27,18 @@ alone for half a cycle and does the same the other way. The long first reset let
 abandoned conversion. In frame B the LSB nodes keep their charge (TPSL, the LSB-node switches' own gate,
 stays low), because resetting them dumped the swap's common-mode charge into VCMT and moved it by 30 to
 40 mV between the frames. err counts 0.125 LSB per step, and the trim rule reads
-TRIM = clamp(mid - round(err/2), 0, top), with mid 16 and top 31 for MSBs 5 to 8, and mid 32 and top 63
-for MSB 9.
+TRIM = clamp(mid - round(S/8), 0, top) for the sum S of four words, with mid 16 and top 31 for MSBs 5 to 8,
+and mid 32 and top 63 for MSB 9.
+
+## Four words on each MSB
+
+The plan's tester reads one word on each MSB. Its comparator noise, about 0.08 LSB rms, is inherited by
+every trim above it, and with one word the trim window of MSBs 7 to 9 stayed open at the bottom even
+with MSB 9's sixth bit (trim window note). The plan's remedies were a sixth bit on the MSBs that need it
+or a smaller test error. The tester instead sums four words and writes the trim from their mean, which
+halves the noise and closes the window without a change to the array, the layout or sar_logic. On
+transistors, whose transients are noiseless, the four words of an MSB are equal, so calib reads one
+(the calib_words bench reads four at tt). The model's tester reads four noisy words.
 
 ## Residue range and the sixth trim bit of MSB 9
 

@@ -30,8 +30,9 @@ inside its range for all of them at once, each taken at its worst and with the s
   the sign-off run measured on any word at any corner and sample.
 - Comparator noise in the words. ngspice's transients carry no noise, so the words on transistors are
   noiseless, but a real word carries about 0.08 LSB rms (0.09 LSB at 0.25 mV of comparator noise,
-  scaled to the extracted comparator's 0.232 mV). The noise of the lower words adds in quadrature through
-  the same binary weights, and the MSB's own word adds once more. We take 3 sigma.
+  scaled to the extracted comparator's 0.232 mV). The tester reads four words on each MSB and trims from
+  their sum, which halves the noise to 0.042 LSB rms. The noise of the lower MSBs' trims adds in
+  quadrature through the same binary weights, and the MSB's own words add once more. We take 3 sigma.
 - The MSB's own test error, which moves the code that the tester writes.
 
 The written code is rounded to the nearest step, so it clamps only once the ideal value lies half a step
@@ -42,16 +43,17 @@ past either end of the range. That half step is counted in the margins.
 All figures are in u. The biases are from calib's charge-sharing weights of the converter with the
 extracted array and comparator, at each corner, P and N side (`bash .ci/run` on a clean clone,
 2026-12-22, the run of the README's table), and `python3 scripts/trim_window.py --biases RUN` reads them
-from that run's folder. The test error is that run's largest, 0.153 LSB at tt sample 1. The table is
-printed by `python3 scripts/trim_window.py`, which holds these inputs.
+from that run's folder. The test error is that run's largest, 0.153 LSB at tt sample 1, and the noise is
+that of a sum of four words. The table is printed by `python3 scripts/trim_window.py`, which holds these
+inputs.
 
 | MSB | Bias at tt | Lowest bias | Highest bias | 4 sigma mismatch | Inherited residuals | 3 sigma noise | Own test error | Margin below | Margin above |
 |---|---|---|---|---|---|---|---|---|---|
-| 5 | 0.84 | 0.73 | 0.97 | 0.16 | 0.00 | 0.50 | 0.31 | 0.01 | 13.81 |
-| 6 | 1.77 | 1.60 | 1.96 | 0.24 | 0.56 | 0.71 | 0.31 | 0.04 | 11.98 |
-| 7 | 3.68 | 3.34 | 4.04 | 0.39 | 1.67 | 1.23 | 0.31 | -0.01 | 8.11 |
-| 8 | 7.50 | 6.75 | 8.31 | 0.67 | 3.89 | 2.35 | 0.31 | -0.22 | 0.22 |
-| 9 | 14.75 | 13.35 | 16.18 | 1.20 | 8.34 | 4.65 | 0.31 | -0.89 | 1.08 |
+| 5 | 0.84 | 0.73 | 0.97 | 0.16 | 0.00 | 0.25 | 0.31 | 0.26 | 14.06 |
+| 6 | 1.77 | 1.60 | 1.96 | 0.24 | 0.56 | 0.35 | 0.31 | 0.39 | 12.33 |
+| 7 | 3.68 | 3.34 | 4.04 | 0.39 | 1.67 | 0.61 | 0.31 | 0.61 | 8.73 |
+| 8 | 7.50 | 6.75 | 8.31 | 0.67 | 3.89 | 1.18 | 0.31 | 0.95 | 1.39 |
+| 9 | 14.75 | 13.35 | 16.18 | 1.20 | 8.34 | 2.32 | 0.31 | 1.43 | 3.40 |
 
 Lowest and highest bias include the crossed-corner allowance. The margin below is the lowest bias less
 the sum of the four spreads, plus half a step. The margin above is the trim range less the highest bias
@@ -59,26 +61,53 @@ and the spreads, plus half a step.
 
 ## Verdict
 
-The window is not closed at the bottom for MSBs 7 to 9 when every spread is taken at its worst with the
-same sign: MSB 9 is 0.89u short below, MSB 8 0.22u short below, and MSB 7 0.01u. A trim that the tester
-clamps at 0 leaves the MSB heavy by the shortfall, 0.45 LSB at most on MSB 9.
+Every margin is at zero or above when every spread is taken at its worst with the same sign. The
+smallest are MSB 5's 0.26u and MSB 6's 0.39u below, and MSB 8, whose two margins together are the
+smallest, keeps 0.95u below and 1.39u above.
 
-An earlier version of this table had every margin at zero or above (MSB 9 0.49u below). Its biases came
-from the charge-sharing reference before its slots were lengthened, when T followed B9 by 19 ns and read
-4% heavy at tt and about 8% at ss_cold from B9's settling tail. Each exactly trimmed MSB doubles that
-error for the next, so MSB 9's bias read 0.6u high at tt and 1.3u high at ss_cold. With 80 ns slots T
-reads within 0.2% of B0 at every corner, and the biases above are the corrected ones.
+With one word on each MSB the same sum left MSB 9 0.89u, MSB 8 0.22u and MSB 7 0.01u short below. MSB 8
+could not be centred by the padding, because its spreads and the span of its bias over corners and sides
+filled its 15.5u range and the half steps exactly. Two remedies were weighed. A sixth trim bit on MSB 8
+would rewire 16 of each LSB node's 24 grounded units as R8_5 and change the drivers, sar_logic, the
+layout and the tester, and with one word it would still leave MSB 9 only 0.17u to share between its two
+margins. Reading four
+words and trimming from their sum halves the largest random term on every MSB and costs the tester 30
+more words (about 100 us a part) and no silicon. The tester now does that (datasheet, tester procedure).
 
-MSB 8 cannot be centred by the padding alone: its spread on each side (7.2u) and the span of its bias
-over corners and sides (1.56u) fill its 15.5u range and the half steps exactly, so centring it leaves it
-no margin either way. MSB 9 has 1.08u to spare above and would close with its bias 0.9u higher. The
-remedies are a sixth trim bit on MSB 8 or a smaller test error (the inherited residuals are the
-largest term). Neither is made yet, and the item stands in signoff/pending.
+An earlier version of this table, with one word, had every margin at zero or above (MSB 9 0.49u below).
+Its biases came from the charge-sharing reference before its slots were lengthened, when T followed B9 by
+19 ns and read 4% heavy at tt and about 8% at ss_cold from B9's settling tail. Each exactly trimmed MSB
+doubles that error for the next, so MSB 9's bias read 0.6u high at tt and 1.3u high at ss_cold. With
+80 ns slots T reads within 0.2% of B0 at every corner, and the biases above are the corrected ones.
 
-The worst case stacks 4 sigma of mismatch, 3 sigma of word noise and the largest residual on every lower
-word at once. In the runs that were made, no trim came near an end: over the nine calib runs of the
-sign-off run MSB 8 was written 10 to 18 and MSB 9 19 to 34, and over the 63 model runs (20 mismatch
-samples at each corner, with the model's word noise) MSB 8 9 to 19 and MSB 9 18 to 38.
+## Test error of a sum of words
+
+The test error in the table is that of single noiseless words, 0.153 LSB at worst. It holds the
+settling and charge-injection error of the word and the quantisation of its two residue codes, which
+reaches one count (0.125 LSB). On silicon the comparator's noise, about 0.67 of a count rms, dithers that
+quantisation, so the mean of four words is expected to keep the systematic part and less of the
+quantisation error. The systematic part is small: the 90 words of the sign-off run (nine calib runs, ten
+words each, the run of the README's table) have a mean error of -0.015 LSB and an rms of 0.072 LSB, and the mean of the six words of one MSB at one
+corner (two sides, three samples) is at most 0.072 LSB in magnitude. The single-word figure of 0.153 LSB
+therefore stays in the window for the sum as well.
+
+A noiseless transient repeats a word to within a count, so the calib bench reads one word on each MSB
+and trims from it as from four equal words. The calib_words bench runs calib with the tester's four
+words on every MSB. At tt (`signoff sim signoff/ciel_probe.toml calib_words --corner tt`, extracted array
+and comparator, schematic sampler, drivers and bias) nine of the ten MSBs read four equal words, and N8
+read -1, -2, -2, -2 against a charge-sharing error of -0.86 counts. Its first word is the only one of the
+four that follows another MSB's word; which part of that state moves it by a count was not traced. Every
+trim came out the same as from one word, the DC codes were those of calib at tt, and the largest error
+of a four-word mean was 0.111 LSB (N8), inside the 0.153 LSB that the window takes. That run took 22.5
+minutes of CPU against calib's 8, which is why CI reads one word.
+
+## Trims written
+
+No trim came near an end in the runs that were made. Over the nine calib runs of the sign-off run MSB 8
+was written 10 to 18 and MSB 9 19 to 34. Over the 63 model runs (20 mismatch samples and the nominal
+case at each corner, four words with the model's noise on each MSB) MSB 5 was written 1 to 2, MSB 6 2 to
+5, MSB 7 5 to 9, MSB 8 10 to 18 and MSB 9 20 to 36 (`bash .ci/run` on a clean clone, 2026-12-22, the run
+of the README's table).
 
 ## Residue range
 
