@@ -28,12 +28,13 @@ table.
 
 ## Results
 
-Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of a6a63ff (`bash .ci/run`
-with an empty HOME, 2026-12-22); the commits after it change only the documentation and its plots. The
-whole CI run took 23.3 minutes of wall time on 8 cores, and `signoff run` ended SIGNOFF PASS on all three configurations. The worst case of every corner and sample
-that the row names is given, with where it occurred and what was simulated. signoff labels every row
-"met on the schematic" because the sampler, the reference drivers and the bias block are schematics;
-the array and the comparator in those runs are the extracted layouts.
+Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of a6a63ff (`bash .ci/run` with
+an empty HOME, 2026-12-22); the commits after it change only the documentation and its plots. The whole CI
+run took 23.3 minutes of wall time on 8 cores, and `signoff run` ended SIGNOFF PASS on all three
+configurations. The worst case of every corner and sample that the row names is given, with where it
+occurred and what was simulated. signoff labels every row "met on the schematic" because the sampler, the
+reference drivers and the bias block are schematics; the array and the comparator in those runs are the
+extracted layouts.
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
