@@ -497,13 +497,8 @@ def run_model(env, work, params, ramp_hits, sine_points, simulator):
             raise BenchError(f"model run: {line.strip()}")
     words = [(side.upper(), int(msb), [int(e) for e in errs.split(",")], int(trim))
              for side, msb, errs, trim in WORD.findall(text)]
-    if [(w[0], w[1]) for w in words] != [(side, msb) for side in SIDES for msb in MSBS]:
-        raise BenchError("test words missing or out of order in the model run")
-    if len({len(errs) for _, _, errs, _ in words}) != 1:
-        raise BenchError("the model's tester read different numbers of words on its MSBs")
-    for side, msb, errs, trim in words:
-        if measure.trim_code(sum(errs), msb, len(errs)) != trim:
-            raise BenchError(f"the tester wrote {trim} on {side}{msb} for words {errs}")
+    measure.check_tester_words([{"side": side, "msb": msb, "errs": errs, "trim": trim}
+                                for side, msb, errs, trim in words])
     offset = OFFSET_CODE.findall(text)
     if len(offset) != 1:
         raise BenchError("no offset before trim in the model run")

@@ -56,6 +56,21 @@ SAMPLE = re.compile(rf"^calib: sample t_ns={NUMBER}$")
 TRIMS = re.compile(r"^calib: trims P=(\d+(?:,\d+){4}) N=(\d+(?:,\d+){4})$")
 
 
+def check_tester_words(words):
+    """Every MSB of both sides in the tester's order, the same number of words on each, and every trim
+    written by the tester's rule from the sum of its words."""
+    order = [(w["side"], w["msb"]) for w in words]
+    expected = [(side, msb) for side in SIDES for msb in MSBS]
+    if order != expected:
+        raise MeasureError(f"test words out of order or missing: {order}")
+    if len({len(word["errs"]) for word in words}) != 1:
+        raise MeasureError("the MSBs were tested with different numbers of words")
+    for word in words:
+        if trim_code(sum(word["errs"]), word["msb"], len(word["errs"])) != word["trim"]:
+            raise MeasureError(f"tester wrote trim {word['trim']} on {word['side']}{word['msb']} "
+                               f"for words {word['errs']}")
+
+
 def parse_records(text):
     """Reads the tester's 'calib:' records; anything else under that prefix is an error.
 
@@ -69,10 +84,8 @@ def parse_records(text):
         if match := WORD.match(line):
             side, msb, errs, trim, time = match.groups()
             errs = [int(x) for x in errs.split(",")]
-            # a single word stays an integer; the mean of several is what the trim follows
-            err = errs[0] if len(errs) == 1 else sum(errs) / len(errs)
-            words.append({"side": side, "msb": int(msb), "err": err, "errs": errs, "trim": int(trim),
-                          "t_ns": float(time)})
+            words.append({"side": side, "msb": int(msb), "err": sum(errs) / len(errs), "errs": errs,
+                          "trim": int(trim), "t_ns": float(time)})
         elif match := CODE.match(line):
             index, code, sample, time = match.groups()
             codes.append({"n": int(index), "code": int(code), "t_sample_ns": float(sample), "t_ns": float(time)})
@@ -99,17 +112,10 @@ def parse_records(text):
         raise MeasureError("no sampling instants")
     if samples != sorted(samples):
         raise MeasureError("sampling instants out of order")
-    order = [(w["side"], w["msb"]) for w in words]
-    expected = [(side, msb) for side in SIDES for msb in MSBS]
-    if order != expected:
-        raise MeasureError(f"test words out of order or missing: {order}")
-    if len({len(word["errs"]) for word in words}) != 1:
-        raise MeasureError("the MSBs were tested with different numbers of words")
+    check_tester_words(words)
     for word in words:
         if trims[word["side"]][word["msb"] - 5] != word["trim"]:
             raise MeasureError(f"trim record disagrees with word {word}")
-        if trim_code(sum(word["errs"]), word["msb"], len(word["errs"])) != word["trim"]:
-            raise MeasureError(f"tester wrote trim {word['trim']} for err {word['errs']}")
     return {"words": words, "codes": codes, "trims": trims, "before": before, "samples": samples}
 
 

@@ -101,7 +101,8 @@ def table():
 def needed_trims(log):
     """Trim each MSB needs, in u, with every lower MSB trimmed exactly: 2^(k-5) times the LSB array less
     the bare MSB, over the mean unit of that MSB's trim bits 1 and up."""
-    weights = measure.parse_steps(pathlib.Path(log).read_text(errors="replace"), vstep=0.1)
+    # only ratios of weights enter, so the size of calib's step cancels
+    weights = measure.parse_steps(pathlib.Path(log).read_text(errors="replace"), vstep=1.0)
     needed = {}
     for side in ("P", "N"):
         side_weights = weights[side]

@@ -323,3 +323,14 @@ def test_parse_named_needs_exactly_one_value():
         measure.parse_named("vcmt_settled = 0.5\nvcmt_settled = 0.4\n", "vcmt_settled")
     with pytest.raises(MeasureError):
         measure.parse_named("nothing here\n", "vcmt_settled")
+
+
+def test_check_tester_words_needs_every_msb_and_the_rule():
+    words = [{"side": s, "msb": m, "errs": [8, 8, 8, 8], "trim": measure.trim_code(32, m, 4)}
+             for s in ("P", "N") for m in range(5, 10)]
+    measure.check_tester_words(words)
+    with pytest.raises(MeasureError):
+        measure.check_tester_words(words[:-1])
+    words[3]["trim"] += 1
+    with pytest.raises(MeasureError):
+        measure.check_tester_words(words)
