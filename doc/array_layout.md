@@ -94,7 +94,7 @@ read e near 3.2%, about 0.06% above the array alone, and the trim window left MS
 was lengthened to l = 4.49 um (about 1.1 Cu), which put the converter's e at 3.07 to 3.16% over the
 three corners (trim window note). spice/cdac.spice carries the same two values. That setting was made
 with the charge-sharing reference that read T 4 to 8% heavy; with the corrected reference the biases are
-lower, and the trim window note gives where that leaves MSBs 7 to 9.
+lower, and the trim window note gives the margins that they leave.
 
 ## Weights on the extracted array
 

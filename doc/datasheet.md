@@ -75,9 +75,9 @@ is compared with the trims below it already in place.
       MSB 9.
 3. Keep the ten trim words on the pins.
 
-The four words of one MSB differ only by the comparator's noise, about 0.08 LSB rms a word, and their sum
-halves that noise in the trim. The trims of the upper MSBs inherit it from every trim below them, and the
-trim window of MSBs 8 and 9 is closed only with the sum of four (trim window note).
+The four words of one MSB differ mainly by the comparator's noise, about 0.08 LSB rms a word, and their
+sum halves that noise in the trim. The trims of the upper MSBs inherit it from every trim below them, and
+the trim window of MSBs 7 to 9 is closed only with the sum of four (trim window note).
 
 A word takes 24 clock cycles (3 µs): eight cycles of reset, seven residue decisions, half a cycle of
 reset of the top plates alone and seven more decisions. The forty words take about 135 µs with the
