@@ -37,8 +37,8 @@ every trim above it, and with one word the trim window of MSBs 7 to 9 stayed ope
 with MSB 9's sixth bit (trim window note). The plan's remedies were a sixth bit on the MSBs that need it
 or a smaller test error. The tester instead sums four words and writes the trim from their mean, which
 halves the noise and closes the window without a change to the array, the layout or sar_logic. On
-transistors, whose transients are noiseless, the four words of an MSB are equal, so calib reads one
-(the calib_words bench reads four at tt). The model's tester reads four noisy words.
+transistors, whose transients are noiseless, the four words of an MSB agree to within a count, so calib
+reads one (the calib_words bench reads four at tt). The model's tester reads four noisy words.
 
 ## Residue range and the sixth trim bit of MSB 9
 
