@@ -194,9 +194,10 @@ design run otherwise.
      - calib's converter transient lets its step grow to 5 ns between edges and keeps ngspice's
        default truncation tolerance with the XSPICE bridges. Every word and code matched the 1 ns run
        of the first cut but one word that sat on a tie.
-     - The README records the CI wall time and one calib run's CPU time. Status: 23.3 minutes on a clean
-       clone on 8 cores with the model, agree, logic and flow benches added; each calib run took 8.0 to
-       9.6 minutes of CPU (8.0 at tt) with its 80 ns charge-sharing slots.
+     - The README records the CI wall time and one calib run's CPU time. Status: 25.2 minutes on a clean
+       clone on 8 cores with the model, agree, logic and flow benches added (23.3 minutes for the
+       commit before); each calib run took 8.7 to 11.2 minutes of CPU (8.7 at tt) with its 80 ns
+       charge-sharing slots.
    * - DR19
      - A disabled trim at ground in a well at the input would forward-bias its plate junction.
      - blocks dc_code_error and SNDR

@@ -28,13 +28,13 @@ table.
 
 ## Results
 
-Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of a6a63ff (`bash .ci/run` with
+Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of da52452 (`bash .ci/run` with
 an empty HOME, 2026-12-22); the commits after it change only the documentation and its plots. The whole CI
-run took 23.3 minutes of wall time on 8 cores, and `signoff run` ended SIGNOFF PASS on all three
-configurations. The worst case of every corner and sample that the row names is given, with where it
-occurred and what was simulated. signoff labels every row "met on the schematic" because the sampler, the
-reference drivers and the bias block are schematics; the array and the comparator in those runs are the
-extracted layouts.
+run took 25.2 minutes of wall time on 8 cores (23.3 minutes on the same machine for a6a63ff, with the same
+table), and `signoff run` ended SIGNOFF PASS on all three configurations. The worst case of every corner
+and sample that the row names is given, with where it occurred and what was simulated. signoff labels
+every row "met on the schematic" because the sampler, the reference drivers and the bias block are
+schematics; the array and the comparator in those runs are the extracted layouts.
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
@@ -70,8 +70,8 @@ ciel_probe the planted logic fault is caught by logic_bench (62 failures) and th
 model_sndr (51.7 dB at ss_cold).
 
 Each of the nine calib runs (ten test words, the charge-sharing reference and eight conversions on
-transistors) took 8.0 to 9.6 minutes of CPU on one thread in that CI run; the run at tt took 7.97
-minutes. A model run, block simulations included, took 28 to 53 seconds, and the agree run 8.75 minutes.
+transistors) took 8.7 to 11.2 minutes of CPU on one thread in that CI run; the run at tt took 8.69
+minutes. A model run, block simulations included, took 31 to 47 seconds, and the agree run 8.91 minutes.
 The production tester reads four words on each MSB and trims from their sum. The model's tester does
 the same with its noise, while calib reads one word, because a noiseless transient repeats it to within
 a count (the calib_words bench, outside CI, and the trim window note).

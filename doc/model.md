@@ -218,7 +218,7 @@ The model bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml`
 2026-12-22, Verilator, 63 runs, four test words on each MSB) met every model row: |DNL| 0.55 LSB at worst
 (ff_hot sample 1), |INL| 0.44 LSB (ss_cold sample 11), no missing code, and SNDR 60.31 dB at worst
 without mismatch (ff_hot) and 59.95 dB at worst over the 60 mismatch samples. No trim landed on an end
-code. A run took 28 to 53 s of CPU. The same run applied tests/faults/sampler_body_delay_tap.patch to a
+code. A run took 31 to 47 s of CPU. The same run applied tests/faults/sampler_body_delay_tap.patch to a
 copy and read 51.7 dB at ss_cold. The sign-off run before the tester read four words (one word on each
 MSB, same netlists) gave |DNL| 0.65 LSB (ff_hot sample 7), |INL| 0.57 LSB and 59.53 dB over the samples.
 The tables below are the design runs that came before, each on a copy of signoff/ciel_probe.toml with
