@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ciel_probe.toml
 BUILD := build
 
-RTL := rtl/sar_logic.sv
+RTL := rtl/clock_gate.sv rtl/sar_logic.sv
 CALIB_TOP := benches/calib_top.sv
 TESTER := benches/tester.sv
 

@@ -13,10 +13,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 from elements import NAMES, SIDES, gates, logic_outputs, plates, trim_enables  # noqa: E402
 from gen_adc_core import SAMPLER_LOADS, WIRES  # noqa: E402
+from rtl_sources import SIMULATION as RTL  # noqa: E402
 
 CYCLE_NS = 125.0
-MEAS_CYCLE = 296   # the conversion before trim and the ten words end near cycle 290
-WORD_CYCLES = 28   # a test word and the cycle before it take 27 cycles
+MEAS_CYCLE = 330   # the conversion before trim and the ten words end near cycle 324
+WORD_CYCLES = 30   # a test word with the tester's four-phase handshake takes 30 cycles
 TESTED_MSBS = 10
 CONVERSIONS = 7
 INPUTS = [0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]
@@ -30,8 +31,9 @@ STEP_SLOT_NS = 80.0
 # VREF step moves TOPP by 0.47 V and reads the comparator's input capacitance far from its working point.
 STEP_VOLTS = 0.1
 SLOT_CYCLES = 16
-# The first slot after the restart tracks for five extra cycles, and the inputs follow it
-PRETRACK_CYCLES = 5
+# The restart's release passes two flops and the first load of the trims restarts tracking once, so the
+# conversions' slots start 8 cycles after the restart, and the inputs follow them
+FIRST_SLOT_CYCLES = 8
 # The converter's own time step may grow to 5 ns between clock edges. A 1 ns cap took 1.4 times as long,
 # and flipped only a test word that sat on a tie between two counts.
 MAX_STEP_NS = 5
@@ -135,7 +137,7 @@ def measurement_cycle(words):
 def input_pwl(polarity, meas_cycle):
     """Differential DC inputs, changed halfway through the conversion before the one that samples them."""
     points = [(0.0, INPUT_CM)]
-    start = (meas_cycle + PRETRACK_CYCLES) * CYCLE_NS
+    start = (meas_cycle + FIRST_SLOT_CYCLES) * CYCLE_NS
     for n, volts in enumerate(INPUTS):
         change = start + (n - 0.5) * SLOT_CYCLES * CYCLE_NS
         level = INPUT_CM + polarity * volts / 2
@@ -158,7 +160,7 @@ def converter_deck(env, vvp, meas_cycle):
     vdd, vref = env["vdd"], env["vref"]
     outputs = logic_outputs()
     digital = [f"d_{name.lower()}" for name in outputs]
-    stop = (meas_cycle + PRETRACK_CYCLES + (CONVERSIONS + 0.5) * SLOT_CYCLES) * CYCLE_NS
+    stop = (meas_cycle + FIRST_SLOT_CYCLES + (CONVERSIONS + 0.5) * SLOT_CYCLES) * CYCLE_NS
     lines = [
         "* ciel-probe calib bench, whole converter with sar_logic in d_cosim",
         f".include {env['header']}",
@@ -222,7 +224,7 @@ def check_schedule(codes, before, meas_cycle):
     """Every code must come from a sample taken after its input settled and before the next change."""
     if [c["n"] for c in codes] != list(range(CONVERSIONS)):
         raise BenchError(f"expected {CONVERSIONS} codes, got {[c['n'] for c in codes]}")
-    start = (meas_cycle + PRETRACK_CYCLES) * CYCLE_NS
+    start = (meas_cycle + FIRST_SLOT_CYCLES) * CYCLE_NS
     if before["t_sample_ns"] >= start - 0.5 * SLOT_CYCLES * CYCLE_NS:
         raise BenchError("the conversion before trim sampled after the input left 0 V")
     for code in codes:
@@ -237,7 +239,7 @@ def run_converter(env, work, words=1):
     """The tester's trim and the DC conversions on transistors, with the records checked."""
     vvp = work / "calib_top.vvp"
     meas_cycle = measurement_cycle(words)
-    sources = [ROOT / "benches" / "tester.sv", ROOT / "rtl" / "sar_logic.sv",
+    sources = [ROOT / "benches" / "tester.sv", *RTL,
                ROOT / "benches" / "calib_top.sv"]
     subprocess.run(["iverilog", "-g2012", f"-Pcalib_top.MEAS_CYCLE={meas_cycle}",
                     f"-Pcalib_top.CODES={CONVERSIONS}", f"-Pcalib_top.WORDS={words}", "-o", str(vvp)]

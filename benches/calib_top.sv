@@ -40,6 +40,8 @@ module calib_top #(
   logic        code_valid;
   logic [7:0]  err;
   logic        err_valid;
+  logic        err_flag;
+  logic        busy;
 
   assign rst_n = boot_n & restart_n;
 
@@ -50,7 +52,7 @@ module calib_top #(
     .trimn5(trim_n[5][4:0]), .trimn6(trim_n[6][4:0]), .trimn7(trim_n[7][4:0]), .trimn8(trim_n[8][4:0]),
     .trimn9(trim_n[9]),
     .tps, .tps_lsb, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
-    .code, .code_valid, .err, .err_valid
+    .code, .code_valid, .err, .err_valid, .err_flag, .busy
   );
 
   // The Icarus bridge handles ports of at most 32 bits, so the 208-bit output is cut into slices
@@ -82,7 +84,8 @@ module calib_top #(
       $display("calib: sample t_ns=%0.3f", $realtime);
   end
 
-  // The selection changes while test_en is low, on the edge that ends the previous word
+  // Four-phase handshake: the selection is set and test_en raised while err_valid is low, and test_en
+  // falls once err is read. A flagged word is never trimmed from, so it stops the run.
   task automatic read_word(input logic side, input int msb, output int value);
     test_side = side;
     test_sel = 3'(msb - 5);
@@ -90,7 +93,11 @@ module calib_top #(
     test_en = 1'b1;
     do @(negedge clk); while (!err_valid);
     value = $signed(err);
+    if (err_flag)
+      $display("calib: error flagged word side=%s msb=%0d err=%0d t_ns=%0.3f", side ? "N" : "P", msb, value,
+               $realtime);
     test_en = 1'b0;
+    do @(negedge clk); while (err_valid);
   endtask
 
   task automatic trim_msb(input logic side, input int msb);

@@ -22,8 +22,7 @@ FLOW_TIMEOUT_S = 20 * 60
 TOOL_TIMEOUT_S = 10 * 60
 
 LIB_DIR = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd"
-# The flow repairs at the first slow and the first fast corner. Sign-off adds the other temperature of
-# each, because the slow cells are slower still at -40 C.
+# The libraries at which flow/config.mk repairs. At 1.60 V the slow cells are slower at -40 C than at 100 C.
 TIMING_CORNERS = ["ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_100C_1v95"]
 TYPICAL_CORNER = "tt_025C_1v80"
 
@@ -143,7 +142,8 @@ def write_loads(path, loads):
     lines = ["# Written by benches/flow.py from the converter's netlists: gate and wire load, pF"]
     for port, net, gate, wire, _ in loads:
         lines.append(f"set_load {(gate + wire) * 1e12:.5f} [get_ports {{{port}}}] ;# {net}")
-    lines.append(f"set_load {RESULT_LOAD_PF} [get_ports {{code[*] code_valid err[*] err_valid}}]")
+    results = "code[*] code_valid err[*] err_valid err_flag busy"
+    lines.append(f"set_load {RESULT_LOAD_PF} [get_ports {{{results}}}]")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -174,7 +174,6 @@ def tool_environment(work, loads_path):
     env["CIEL_LOADS"] = str(loads_path)
     env["CIEL_SDC"] = str(FLOW / "sar_logic.sdc")
     env["CIEL_LIB_DIR"] = str(LIB_DIR / "lib")
-    env["CIEL_TIMING_CORNERS"] = " ".join(TIMING_CORNERS)
     env["CIEL_TYPICAL_LIB"] = str(liberty(TYPICAL_CORNER))
     results = work / "results/sky130hd/sar_logic/base"
     env["CIEL_ODB"] = str(results / "6_final.odb")
@@ -233,47 +232,132 @@ def route_violations(work):
 # Timing
 
 SLACK_LINE = re.compile(r"^(\S+)\s.*\s(-?\d+\.\d+)\s+\((MET|VIOLATED)\)\s*$")
+GATE_LINE = re.compile(r"^ciel: gate (\S+) (\S+) clocks \{([^}]*)\} registers (\d+) buffers (\d+)$")
+GATE_CHECK_LINE = re.compile(r"^ciel: gate check (\S+) (\S+) (setup|hold) (-?\d+\.\d+)$")
+
+
+def library(corner):
+    return f"sky130_fd_sc_hd__{corner}"
+
+
+def rtl_clock_gates():
+    """Instances of clock_gate in the controller, each of which must reach the layout as one library cell."""
+    text = (ROOT / "rtl/sar_logic.sv").read_text()
+    return len(re.findall(r"^\s*clock_gate\s+\w+\s*\(", text, re.M))
+
+
+def clock_gates(text):
+    """{instance: cell, clocks, registers and buffers behind it, {(kind, corner): enable slack}}."""
+    gates = {}
+    for line in text.splitlines():
+        found = GATE_LINE.match(line)
+        if found:
+            name, cell, clocks, registers, buffers = found.groups()
+            gates[name] = {"cell": cell, "clocks": clocks.split(), "registers": int(registers),
+                           "buffers": int(buffers), "checks": {}}
+    for line in text.splitlines():
+        found = GATE_CHECK_LINE.match(line)
+        if found:
+            name, corner, kind, value = found.groups()
+            if name not in gates:
+                raise BenchError(f"the timing logs check the enable of {name}, which they list as no clock gate")
+            checks = gates[name]["checks"]
+            checks[(kind, corner)] = min(float(value), checks.get((kind, corner), math.inf))
+
+    expected = rtl_clock_gates()
+    if not gates:
+        raise BenchError("the timing logs list no clock gate, so no enable was checked")
+    if len(gates) != expected:
+        raise BenchError(f"the routed netlist holds {len(gates)} clock-gate cells for the {expected} "
+                         f"clock_gate instances of the RTL")
+    for name, gate in gates.items():
+        if "clk" not in gate["clocks"]:
+            raise BenchError(f"STA carries no clock through {name}, so it is timed as logic")
+        missing = [f"{kind} {corner}" for kind in ("setup", "hold") for corner in TIMING_CORNERS
+                   if (kind, corner) not in gate["checks"]]
+        if missing:
+            raise BenchError(f"no enable check of {name} for {', '.join(missing)}")
+    return gates
+
+
+# The SDC's false paths from the asynchronous inputs hold only while these registers are all they reach
+SYNCHRONISERS = {"rst_n": ("reset_meta", "reset_n"), "test_en": ("test_meta",)}
+
+
+def asynchronous_loads(text):
+    """Fail unless each asynchronous input reaches its synchroniser's first registers and nothing else."""
+    loads = {port: [] for port in SYNCHRONISERS}
+    for port, pin in re.findall(r"^ciel: load (\S+) (\S+)$", text, re.M):
+        loads.setdefault(port, []).append(pin)
+    for port, registers in SYNCHRONISERS.items():
+        if not loads[port]:
+            raise BenchError(f"the timing logs list no load of {port}")
+        for pin in loads[port]:
+            if re.match(r"[^$/]+", pin).group(0) not in registers:
+                raise BenchError(f"{port} reaches {pin}, outside its synchroniser ({', '.join(registers)})")
+    return loads
 
 
 def timing(work, env):
-    text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
-               work / "timing.log", work, env, TOOL_TIMEOUT_S)
+    """One OpenSTA session a library, each log checked against its own worst slacks."""
     slacks = {}
-    section = None
-    for line in text.splitlines():
-        header = re.match(r"^ciel: checks (setup|hold) (\S+)$", line)
-        if header:
-            section = header.groups()
-            continue
-        if line.startswith("ciel: end"):
-            section = None
-            continue
-        found = SLACK_LINE.match(line)
-        if section and found:
-            value = float(found.group(2))
-            slacks[section] = min(value, slacks.get(section, math.inf))
-    missing = [f"{kind} {corner}" for kind in ("setup", "hold") for corner in TIMING_CORNERS
-               if (kind, corner) not in slacks]
-    if missing:
-        raise BenchError(f"timing.log has no paths for {', '.join(missing)}")
+    electrical = {"max_slew": 0, "max_capacitance": 0}
+    texts = []
+    for corner in TIMING_CORNERS:
+        text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
+                   work / f"timing_{corner}.log", work, dict(env, CIEL_TIMING_CORNER=corner), TOOL_TIMEOUT_S)
+        texts.append(text)
+        section = None
+        for line in text.splitlines():
+            header = re.match(r"^ciel: checks (setup|hold) (\S+)$", line)
+            if header:
+                section = header.groups()
+                if section[1] != corner:
+                    raise BenchError(f"timing_{corner}.log checks {section[1]}")
+                continue
+            if line.startswith("ciel: end"):
+                section = None
+                continue
+            found = SLACK_LINE.match(line)
+            if section and found:
+                value = float(found.group(2))
+                if section not in slacks or value < slacks[section][0]:
+                    slacks[section] = (value, found.group(1))
 
-    worst = {}
-    for kind, flag in (("setup", "max"), ("hold", "min")):
-        found = re.search(rf"^worst slack {flag} (-?\d+\.\d+)$", text, re.M)
-        if not found:
-            raise BenchError(f"timing.log has no worst {kind} slack")
-        worst[kind] = float(found.group(1))
-        corners = min(slacks[(kind, corner)] for corner in TIMING_CORNERS)
-        if abs(corners - worst[kind]) > 0.002:
-            raise BenchError(f"worst {kind} slack {worst[kind]} ns disagrees with the corners' {corners} ns")
+        for kind, flag in (("setup", "max"), ("hold", "min")):
+            if (kind, corner) not in slacks:
+                raise BenchError(f"timing_{corner}.log has no {kind} paths")
+            found = re.search(rf"^worst slack {flag} (-?\d+\.\d+)$", text, re.M)
+            if not found:
+                raise BenchError(f"timing_{corner}.log has no worst {kind} slack")
+            if abs(slacks[(kind, corner)][0] - float(found.group(1))) > 0.002:
+                raise BenchError(f"worst {kind} slack {found.group(1)} ns at {corner} disagrees with its "
+                                 f"groups' {slacks[(kind, corner)][0]} ns")
 
-    electrical = {}
-    for check in ("max_slew", "max_capacitance"):
-        found = re.search(rf"^ciel: {check} violations (\d+)$", text, re.M)
-        if not found:
-            raise BenchError(f"timing.log has no {check} count")
-        electrical[check] = int(found.group(1))
-    return worst, slacks, electrical
+        for check in electrical:
+            found = re.search(rf"^ciel: {check} violations (\d+)$", text, re.M)
+            if not found:
+                raise BenchError(f"timing_{corner}.log has no {check} count")
+            electrical[check] += int(found.group(1))
+
+    worst = {kind: min(((slacks[(kind, corner)][0], corner) for corner in TIMING_CORNERS)) for kind in
+             ("setup", "hold")}
+
+    # A gate's enable check is a path of its own clock group, so it can never beat that group's worst
+    text = "\n".join(texts)
+    gates = clock_gates(text)
+    for name, gate in gates.items():
+        for (kind, corner), value in gate["checks"].items():
+            if value < slacks[(kind, corner)][0] - 0.002:
+                raise BenchError(f"the {kind} check of {name} at {corner} ({value} ns) lies below the worst "
+                                 f"path there ({slacks[(kind, corner)][0]} ns)")
+
+    asynchronous_loads(text)
+
+    counts = set(re.findall(r"^ciel: registers (\d+)$", text, re.M))
+    if len(counts) != 1:
+        raise BenchError(f"the timing logs count registers as {', '.join(sorted(counts)) or 'nothing'}")
+    return worst, slacks, gates, electrical, int(counts.pop())
 
 
 # Current
@@ -288,15 +372,36 @@ def activity(work):
          str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(netlist),
          str(FLOW / "activity_tb.sv")], folder / "compile.log", folder, None, TOOL_TIMEOUT_S)
     text = run(["vvp", "-n", "activity.vvp"], folder / "sim.log", folder, None, TOOL_TIMEOUT_S)
-    found = re.search(r"activity: conversions=(\d+) codes=(\d+) wrong=(\d+)", text)
+    found = re.search(r"activity: conversions=(\d+) codes=(\d+) wrong=(\d+) word_cycles=(\d+)", text)
     if not found:
         raise BenchError("the activity run printed no summary")
-    conversions, codes, wrong = map(int, found.groups())
+    conversions, codes, wrong, word_cycles = map(int, found.groups())
     if codes != conversions or wrong != 0:
         raise BenchError(f"the routed netlist gave {codes} codes for {conversions} conversions, "
                          f"{wrong} of them wrong")
+    if word_cycles != 0:
+        raise BenchError(f"the activity record holds {word_cycles} cycles of a test word")
     required(folder / "activity.vcd")
     return conversions
+
+
+POWER_ROW = re.compile(r"^\s*(\d\.\d+e[-+]\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def instance_power(text, title):
+    """{instance: [internal, switching, leakage, total] in W} from one titled section of power.log."""
+    found = re.search(rf"^ciel: {title}\n(.*?)^ciel: end$", text, re.M | re.S)
+    if not found:
+        raise BenchError(f"power.log has no {title} section")
+    rows = {}
+    for line in found.group(1).splitlines():
+        row = POWER_ROW.match(line)
+        if row:
+            values = row.groups()
+            rows[values[4]] = [float(value) for value in values[:4]]
+    if not rows:
+        raise BenchError(f"power.log lists no instance under {title}")
+    return rows
 
 
 def power(work, env):
@@ -312,7 +417,26 @@ def power(work, env):
         if not row:
             raise BenchError(f"power.log has no {name} row")
         groups[name] = [float(value) for value in row.groups()]
-    return groups, int(found.group(1)), int(unannotated.group(1)) if unannotated else None
+
+    # The clock gates come out of OpenSTA's clock group, which holds every cell whose outputs carry a clock
+    network = instance_power(text, "clock network")
+    gates = instance_power(text, "clock gates")
+    outside = sorted(set(gates) - set(network))
+    if outside:
+        raise BenchError(f"clock gates outside the clock network: {', '.join(outside)}")
+    network_total = sum(values[3] for values in network.values())
+    if abs(network_total - groups["Clock"][3]) > 1e-3 * groups["Clock"][3]:
+        raise BenchError(f"the clock network's instances add up to {network_total * 1e6:.3f} uW and "
+                         f"OpenSTA's clock group to {groups['Clock'][3] * 1e6:.3f} uW")
+    gate_sum = [sum(values[i] for values in gates.values()) for i in range(4)]
+    parts = {
+        "registers": groups["Sequential"],
+        "logic and buffers": groups["Combinational"],
+        "clock tree with register clock pins": [a - b for a, b in zip(groups["Clock"], gate_sum)],
+        "clock gates": gate_sum,
+        "all": groups["Total"],
+    }
+    return parts, int(found.group(1)), int(unannotated.group(1)) if unannotated else None
 
 
 def main():
@@ -334,9 +458,9 @@ def main():
             required(work / "results/sky130hd/sar_logic/base" / name)
 
         violations = route_violations(work)
-        worst, slacks, electrical = timing(work, env)
+        worst, slacks, gates, electrical, registers = timing(work, env)
         conversions = activity(work)
-        groups, annotated, unannotated = power(work, env)
+        parts, annotated, unannotated = power(work, env)
     except BenchError as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)
@@ -347,20 +471,33 @@ def main():
     print(f"# output loads: {len(loads)} analog outputs, {total_gate * 1e12:.3f} pF in all, largest "
           f"{(heaviest[2] + heaviest[3]) * 1e15:.1f} fF on {heaviest[0]} ({heaviest[1]})")
     print("# routing: " + ", ".join(f"{key} {value}" for key, value in violations.items()))
+    print("# The kit's libraries stop at 1.95 V and 100 C, so the converter's 1.98 V and 125 C ends are not "
+          "timed")
     for kind in ("setup", "hold"):
-        values = ", ".join(f"{corner} {slacks[(kind, corner)]:.3f} ns" for corner in TIMING_CORNERS)
-        print(f"# {kind} slack: {values}")
+        value, corner = worst[kind]
+        print(f"# worst {kind} slack {value:.3f} ns at {library(corner)}, "
+              f"{slacks[(kind, corner)][1]}")
+        for corner in TIMING_CORNERS:
+            value, endpoint = slacks[(kind, corner)]
+            print(f"#   {kind} slack at {library(corner)}: {value:.3f} ns, {endpoint}")
+    for name, gate in gates.items():
+        setup = min(TIMING_CORNERS, key=lambda corner: gate["checks"][("setup", corner)])
+        hold = min(TIMING_CORNERS, key=lambda corner: gate["checks"][("hold", corner)])
+        print(f"# clock gate {name} ({gate['cell']}): {gate['registers']} registers behind {gate['buffers']} "
+              f"clock buffers, enable setup {gate['checks'][('setup', setup)]:.3f} ns at {library(setup)}, "
+              f"hold {gate['checks'][('hold', hold)]:.3f} ns at {library(hold)}")
     print("# electrical violations: " + ", ".join(f"{key} {value}" for key, value in electrical.items()))
-    print(f"# activity: {conversions} conversions of a sine, {annotated} pins annotated"
+    print(f"# registers: {registers}")
+    print(f"# activity: {conversions} conversions of a sine, no test word, {annotated} pins annotated"
           + (f", {unannotated} not" if unannotated is not None else ""))
-    for name, values in groups.items():
-        print(f"# power {name}: internal {values[0] * 1e6:.2f} uW, switching {values[1] * 1e6:.2f} uW, "
-              f"leakage {values[2] * 1e6:.4f} uW, total {values[3] * 1e6:.2f} uW")
+    for name, values in parts.items():
+        print(f"# power {name} at {library(TYPICAL_CORNER)}: internal {values[0] * 1e6:.2f} uW, switching "
+              f"{values[1] * 1e6:.2f} uW, leakage {values[2] * 1e6:.4f} uW, total {values[3] * 1e6:.2f} uW")
 
     print(f"route_violations = {violations['drc'] + violations['antenna_nets'] + violations['placement']}")
-    print(f"setup_slack_ns = {worst['setup']:.3f}")
-    print(f"hold_slack_ns = {worst['hold']:.3f}")
-    print(f"logic_ua = {groups['Total'][3] / SUPPLY_V * 1e6:.2f}")
+    print(f"setup_slack_ns = {worst['setup'][0]:.3f}")
+    print(f"hold_slack_ns = {worst['hold'][0]:.3f}")
+    print(f"logic_ua = {parts['all'][3] / SUPPLY_V * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,10 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "sar_logic.sv"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from rtl_sources import SIMULATION as RTL  # noqa: E402
+
 MODEL = ROOT / "model" / "ciel_probe_model.sv"
 TOP = ROOT / "benches" / "logic_top.sv"
 TESTER = ROOT / "benches" / "tester.sv"
@@ -28,6 +31,9 @@ RUNS = [
     ("trim_top", "fixed"),
     ("trim_mixed", "fixed"),
     ("trim_mixed", "sequence"),
+    ("signs", "handshake"),
+    ("bias", "trims"),
+    ("saturate", "saturate"),
 ]
 
 # Safety net only: a whole case takes about a second
@@ -36,6 +42,8 @@ TIMEOUT_S = 300
 CASE_RESULT = re.compile(r"^logic_top: case (\S+) checks (\d+) failures (\d+) codes (\d+) words (\d+)$", re.M)
 RESET_RESULT = re.compile(r"^logic_reset: checks (\d+) unknown_outputs (\d+) codes (\d+) words (\d+)$", re.M)
 FAIL_LINE = re.compile(r"^FAIL \S+: .*$", re.M)
+LATENCY_LINE = re.compile(r"^latency (.+): count (\d+) low (\S+) high (\S+)$", re.M)
+PERIOD_NS = 125.0
 
 
 class BenchError(Exception):
@@ -78,7 +86,18 @@ def run_case(image, name, script, work):
     fails = FAIL_LINE.findall(text)
     if len(fails) != failures:
         raise BenchError(f"{label}: {failures} failures counted but {len(fails)} FAIL lines printed")
-    return checks, fails
+    latencies = [(name, int(count), float(low), float(high))
+                 for name, count, low, high in LATENCY_LINE.findall(text)]
+    return checks, fails, latencies
+
+
+def merge_latencies(merged, latencies):
+    for name, count, low, high in latencies:
+        if name in merged:
+            old_count, old_low, old_high = merged[name]
+            merged[name] = (old_count + count, min(old_low, low), max(old_high, high))
+        else:
+            merged[name] = (count, low, high)
 
 
 def main():
@@ -90,15 +109,17 @@ def main():
 
     top_image = work / "logic_top.vvp"
     reset_image = work / "logic_reset.vvp"
-    compile_image(top_image, [TESTER, RTL, MODEL, TOP], work / "iverilog_top.log")
-    compile_image(reset_image, [RTL, RESET], work / "iverilog_reset.log")
+    compile_image(top_image, [TESTER, *RTL, MODEL, TOP], work / "iverilog_top.log")
+    compile_image(reset_image, [*RTL, RESET], work / "iverilog_reset.log")
 
     checks = 0
     failures = []
+    latencies = {}
     for name, script in RUNS:
-        case_checks, case_failures = run_case(top_image, name, script, work)
+        case_checks, case_failures, case_latencies = run_case(top_image, name, script, work)
         checks += case_checks
         failures += case_failures
+        merge_latencies(latencies, case_latencies)
 
     text = simulate(reset_image, [], work / "logic_reset.log", work)
     results = RESET_RESULT.findall(text)
@@ -112,6 +133,9 @@ def main():
 
     for line in failures:
         print(line)
+    for name, (count, low, high) in latencies.items():
+        print(f"latency {name}: {low / PERIOD_NS:g} to {high / PERIOD_NS:g} cycles "
+              f"({low:g} to {high:g} ns, {count} seen)")
     for line in re.findall(r"^UNKNOWN .*$", text, re.M):
         print(line)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

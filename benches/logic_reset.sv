@@ -4,7 +4,7 @@
 module logic_reset;
 
   localparam real PERIOD = 125.0;
-  localparam int OUTPUTS = 14;
+  localparam int OUTPUTS = 16;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -22,12 +22,14 @@ module logic_reset;
   logic        code_valid;
   logic [7:0]  err;
   logic        err_valid;
+  logic        err_flag;
+  logic        busy;
 
   sar_logic dut (
     .clk, .rst_n, .cmp, .test_en, .test_side, .test_sel,
     .trimp5, .trimp6, .trimp7, .trimp8, .trimp9, .trimn5, .trimn6, .trimn7, .trimn8, .trimn9,
     .tps, .tps_lsb, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
-    .code, .code_valid, .err, .err_valid
+    .code, .code_valid, .err, .err_valid, .err_flag, .busy
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -79,7 +81,9 @@ module logic_reset;
       10: return "code";
       11: return "code_valid";
       12: return "err";
-      default: return "err_valid";
+      13: return "err_valid";
+      14: return "err_flag";
+      default: return "busy";
     endcase
   endfunction
 
@@ -99,6 +103,8 @@ module logic_reset;
     bad[11] = $isunknown(code_valid);
     bad[12] = $isunknown(err);
     bad[13] = $isunknown(err_valid);
+    bad[14] = $isunknown(err_flag);
+    bad[15] = $isunknown(busy);
     checks++;
     for (int n = 0; n < OUTPUTS; n++)
       if (bad[n] && !unknown[n]) begin
@@ -150,6 +156,16 @@ module logic_reset;
 
     // A second reset in the middle of a conversion, inputs unknown again
     repeat (7) @(negedge clk);
+    #30;
+    rst_n = 1'b0;
+    unknown_inputs();
+    repeat (3) @(negedge clk);
+    release_reset();
+    repeat (40) @(negedge clk);
+
+    // A third reset in the middle of a word, with busy high
+    test_en = 1'b1;
+    repeat (12) @(negedge clk);
     #30;
     rst_n = 1'b0;
     unknown_inputs();

@@ -17,6 +17,7 @@ import measure  # noqa: E402
 import spectrum  # noqa: E402
 from elements import MSBS, NAMES, SIDES, plates, trim_enables, trim_mid, trim_name, trim_max  # noqa: E402
 from gen_adc_core import SAMPLER_LOADS, WIRES  # noqa: E402
+from rtl_sources import SIMULATION as RTL  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 INPUT_CM = 0.6
@@ -453,6 +454,7 @@ def write_params(path, env, weights, comp, ktc, track):
 
 
 WORD = re.compile(r"^word ([pn]) (\d) err = (-?\d+(?:,-?\d+)*) trim = (\d+)$", re.MULTILINE)
+REREAD = re.compile(r"^reread ([pn]) (\d) err = (-?\d+(?:,-?\d+)*)$", re.MULTILINE)
 OFFSET_CODE = re.compile(r"^offset_code = (\d+)$", re.MULTILINE)
 
 
@@ -464,7 +466,7 @@ def sine_cycles(points):
 
 def build_model(work, simulator):
     """Compiles sar_logic, the model and the bench's top, and returns the command that runs them."""
-    sources = [str(ROOT / "benches" / "tester.sv"), str(ROOT / "rtl" / "sar_logic.sv"),
+    sources = [str(ROOT / "benches" / "tester.sv"), *map(str, RTL),
                str(ROOT / "model" / "ciel_probe_model.sv"),
                str(ROOT / "benches" / "model_top.sv")]
     if simulator == "icarus":
@@ -499,10 +501,15 @@ def run_model(env, work, params, ramp_hits, sine_points, simulator):
              for side, msb, errs, trim in WORD.findall(text)]
     measure.check_tester_words([{"side": side, "msb": msb, "errs": errs, "trim": trim}
                                 for side, msb, errs, trim in words])
+    rereads = [(side.upper(), int(msb), [int(e) for e in errs.split(",")])
+               for side, msb, errs in REREAD.findall(text)]
+    if [(side, msb, len(errs)) for side, msb, errs in rereads] != [(side, msb, len(errs))
+                                                                  for side, msb, errs, _ in words]:
+        raise BenchError("the words read again after trim do not match the words that trimmed")
     offset = OFFSET_CODE.findall(text)
     if len(offset) != 1:
         raise BenchError("no offset before trim in the model run")
-    return words, int(offset[0]) - measure.MID_CODE
+    return words, rereads, int(offset[0]) - measure.MID_CODE
 
 
 def cpu_seconds():
@@ -537,7 +544,8 @@ def main(argv=None):
 
     params, weights, scales, ktc, top_capacitance, comp, track = block_parameters(env, work)
     blocks_cpu = cpu_seconds()
-    words, offset_before = run_model(env, work, params, args.ramp_hits, args.sine_points, args.simulator)
+    words, rereads, offset_before = run_model(env, work, params, args.ramp_hits, args.sine_points,
+                                              args.simulator)
 
     ramp, _ = linearity.read_codes(work / "ramp.codes")
     lin = linearity.summary(linearity.histogram_linearity(ramp))
@@ -573,9 +581,14 @@ def main(argv=None):
     for side in SIDES:
         taus = [tau for _, tau in track[side]]
         print(f"ronc_{side.lower()}_spread_ns = {max(taus) - min(taus):.4f}")
+    residuals = [measure.trim_residual_lsb(errs, msb, trim)
+                 for (_, msb, errs), (_, _, _, trim) in zip(rereads, words)]
+    print(f"reread_residual_lsb = {max(abs(r) for r in residuals):.4f}")
     print(f"cpu_seconds = {cpu:.1f}")
 
     print(f"# the tester read {len(words[0][2])} words on each MSB")
+    for (side, msb, errs), residual in zip(rereads, residuals):
+        print(f"# read again after trim {side}{msb}: {', '.join(map(str, errs))}, residual {residual:+.3f} LSB")
     for side, msb, _, trim in words:
         if trim in (0, trim_max(msb)):
             print(f"# trim at an end code: {side}{msb} = {trim}")

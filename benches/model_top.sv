@@ -51,6 +51,8 @@ module model_top;
   logic        code_valid;
   logic [7:0]  err;
   logic        err_valid;
+  logic        err_flag;
+  logic        busy;
   logic [63:0] vinp_bits;
   logic [63:0] vinn_bits;
 
@@ -61,7 +63,7 @@ module model_top;
     .trimn5(trim_n[5][4:0]), .trimn6(trim_n[6][4:0]), .trimn7(trim_n[7][4:0]), .trimn8(trim_n[8][4:0]),
     .trimn9(trim_n[9]),
     .tps, .tps_lsb, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
-    .code, .code_valid, .err, .err_valid
+    .code, .code_valid, .err, .err_valid, .err_flag, .busy
   );
 
   ciel_probe_model analog (
@@ -94,9 +96,10 @@ module model_top;
     value = code;
   endtask
 
+  // Four-phase handshake: the selection is set and test_en raised while err_valid is low, and test_en
+  // falls once err is read. The tester never uses a flagged word, so one stops the run.
   task automatic run_word(input logic side, input int k, output int value);
     int cycles = 0;
-    @(negedge clk);
     test_side = side;
     test_sel = 3'(k - 5);
     @(negedge clk);
@@ -108,8 +111,28 @@ module model_top;
     if (!err_valid)
       $fatal(1, "model_top: err_valid never came");
     value = $signed(err);
+    if (err_flag)
+      $fatal(1, "model_top: flagged word on %s MSB %0d, err %0d", side ? "N" : "P", k, value);
     test_en = 1'b0;
-    repeat (2) @(negedge clk);
+    cycles = 0;
+    do begin
+      @(negedge clk);
+      cycles++;
+    end while (err_valid && cycles < 8);
+    if (err_valid)
+      $fatal(1, "model_top: err_valid stayed high after test_en fell");
+  endtask
+
+  // The production program's words: tester::WORDS on one MSB, as a list
+  task automatic read_words(input logic side, input int k, output int sum, output string values);
+    int value;
+    sum = 0;
+    values = "";
+    for (int n = 0; n < tester::WORDS; n++) begin
+      run_word(side, k, value);
+      sum += value;
+      values = tester::word_list(values, value);
+    end
   endtask
 
   task automatic trim_array();
@@ -124,19 +147,20 @@ module model_top;
 
     for (int side = 0; side < 2; side++)
       for (int k = 5; k < 10; k++) begin
-        sum = 0;
-        values = "";
-        for (int n = 0; n < tester::WORDS; n++) begin
-          run_word(side[0], k, value);
-          sum += value;
-          values = tester::word_list(values, value);
-        end
+        read_words(side[0], k, sum, values);
         trim = tester::trim_code(k, sum, tester::WORDS);
         if (side)
           trim_n[k] = 6'(trim);
         else
           trim_p[k] = 6'(trim);
         $display("word %s %0d err = %s trim = %0d", side ? "n" : "p", k, values, trim);
+      end
+
+    // The production program reads every MSB again with all the trims in place
+    for (int side = 0; side < 2; side++)
+      for (int k = 5; k < 10; k++) begin
+        read_words(side[0], k, sum, values);
+        $display("reread %s %0d err = %s", side ? "n" : "p", k, values);
       end
   endtask
 

@@ -270,3 +270,139 @@ open one stands in signoff/pending with its reason.
   0.2%. Status: fixed; at tt the P side's MSB 5 weight error rose from 3.577 to 3.597 LSB.
 - At ff_hot, 3 of 20 mismatch samples of the comparator did not decide 1.2 mV about the offset found
   from rest, and the model carries no memory in the latch. Status: open (model_latch_memory).
+
+Findings of the review of the whole converter
+---------------------------------------------
+
+The converter with the array and the comparator drawn, its model, logic, flow and datasheet were read as
+a design review reads them, with short runs on cases that the rows do not use. A second reading of the
+plan's section on the product core found DR35 to DR39. The rows of the analog margins and of the drawn
+leaves are open and are taken up next, in that order. Status is that of the sign-off run named in the
+README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and status
+   * - DR23
+     - A one-clock test_en pulse for P MSB 5, with test_sel moved to MSB 6 as test_en falls, returned
+       MSB 6's word (-4 instead of 28). test_en low for 40 ns lost the edge, and err still read the
+       last word. test_sel 5 to 7 returned -127, which the trim rule makes 31. test_en high through a
+       reset started a word.
+     - wrong trims written silently
+     - A four-phase handshake on err_valid, which stays high until test_en is seen low. err_flag for a
+       clipped residue, a select that names no MSB (no word runs, err = -128) and a handshake broken
+       during the word. The test_en synchroniser leaves reset high. busy is advisory.
+     - The logic bench's handshake run: a case for each failing case, every check printed.
+       Status: met, logic_bench
+       reads 0 failures.
+   * - DR24
+     - Conversions read the trim pins directly: trimp9 moved from 32 to 0 just after sampling gave 520
+       instead of 512, with a normal code_valid.
+     - wrong code with code_valid
+     - The trims are copied into a shadow register at each word's start and on the tracking edges of
+       each conversion, and a change restarts the tracking for eight cycles.
+     - The logic bench's trims run moves the pins at every phase of a conversion. Status:
+       met, logic_bench reads 0 failures.
+   * - DR25
+     - The supply goal stood 3.8 uA from its limit, with the logic at 85.5 uA (318 registers, about 60
+       holding state), the VCMT string at 38.5 uA and the preamplifier at 41.6 uA.
+     - supply goal 3.8 uA from its limit
+     - Logic: a trim element's gates follow its MSB's through a mask, and the registers that hold state
+       sit behind the library's clock gate (186 registers, 95 of them clocked every cycle,
+       against 318). Analog: open, next issue.
+     - supply_logic and the goal from CI. Status: the logic part
+       met, logic_current (40 uA) reads 37.49 uA. The goal stands at 148.2 uA
+       (110.7 analog and 37.5 logic) of 200.
+   * - DR26
+     - The drivers' PMOS n-wells sit at VREF, so an input above VREF + 0.5 V pushes current into the
+       shared reference (0.78 mA at ff_hot with VINP at VDD + 0.3 V).
+     - overrange corrupts the shared reference
+     - PMOS wells at VDD, the absolute input range in the datasheet.
+     - Open, next issue.
+   * - DR27
+     - sampler_well_forward reads 265 mV at 0.05 and 1.15 V but 293.3 mV at ss_hot_low at full scale,
+       and the LSB nodes are not read.
+     - 7 mV of margin on a row
+     - The small drivers released so that no plate floats while its TG turns on, and the row's bench
+       at full scale.
+     - Open, next issue.
+   * - DR28
+     - The latch term of comp_noise rests on typed constants, and so does the model's VCMT level.
+     - a row rests on typed constants
+     - Cx from the extracted latch, gm/Id and Vx from the transient, VCMT from the bias.
+     - Open, next issue.
+   * - DR29
+     - The drawn array's top plates and LSB nodes have no exit that crosses no LSB wire or collector.
+     - the drawn array cannot be wired
+     - Exits to the cell's edge, top plates between grounded lines.
+     - Open, next issue.
+   * - DR30
+     - Two 8.2 um gaps inside the array undo the dummy ring for the N side's MSB units.
+     - risks the trim window
+     - Grounded dummy units at the normal pitch in each gap.
+     - Open, next issue.
+   * - DR31
+     - comparator.tcl carries a channel router.
+     - against the layout rule
+     - Literal net-to-track tables.
+     - Open, next issue.
+   * - DR32
+     - The preamplifier's outputs carry 77.2 and 79.5 fF and couple unequally to the inputs.
+     - comparator offset from wiring
+     - Mirrored risers and equal straps.
+     - Open, next issue.
+   * - DR33
+     - cmp_clk was cmp_enable AND NOT clk with no gating check and no constraint on the port, the slack
+       rows said tt where the flow times four library corners, and no library covers 1.98 V or 125 C.
+     - unchecked clock and mislabelled rows
+     - cmp_clk comes from the library's clock-gate cell, whose enable STA checks, and is a generated
+       clock in the SDC. The slack rows name their library, and doc/flow.md says what the libraries
+       leave untimed.
+     - The flow's rows and doc/flow.md. Status: met, the enable checks
+       pass at the four libraries.
+   * - DR34
+     - The datasheet gave no latency, no err_valid width, no setup or hold, no meaning for ±127, no rule
+       for a clamped trim, no limit for words read again and no logic supply pin, and called the offset
+       before trim the comparator's.
+     - the tester cannot be programmed from the datasheet
+     - The datasheet's interface timing (diagrams and latencies from the timing bench), the production
+       program's limits and reject rule, the offset before trim explained, VPWR and VGND.
+     - tests/test_timing_diagram.py checks the latencies that the timing bench measures. Status: done.
+   * - DR35
+     - If every trim followed its MSB through a mask, R9_5, R9_4 and R8_4 would no longer make the
+       residue's top step on the converting side, and MSB 5 would saturate a frame on most parts.
+     - no part would trim
+     - Those three keep their own registers.
+     - testmode_error on transistors, and the logic bench's words. Status: met,
+       testmode_error reads 0.153 LSB at worst (tt sample 1).
+   * - DR36
+     - A 5 uA VCMT string keeps 75% of a kick after 375 ns of tracking, and trims loaded after reset's
+       release or a one-sided overshoot leave VCMT off at the next sampling instant.
+     - VCMT row and the conversions after a kick
+     - A change of the trim shadow restarts eight cycles of tracking, as a reset does (done here). The
+       switched low-impedance leg and the overshoot and trim-load runs: open, next issue.
+     - The logic bench's trims run. vcmt_droop. Status: the shadow part met; the rest open, next issue.
+   * - DR37
+     - With a two-clock low rule a tester polling busy took MSB k-1's word as MSB k's first.
+     - a stale word read as a new one
+     - Four phases on err_valid alone, busy advisory, no rule that counts clocks.
+     - The logic bench's busy-polling tester with the shortest low time. Status: met,
+       every word read is its own.
+   * - DR38
+     - A current cut of the preamplifier judged at one corner, and a noise estimate that would shrink
+       by construction.
+     - a cut judged at one point
+     - Six corner and temperature points on the extracted comparator, gm/Id and Vx from the transient.
+     - Open, next issue.
+   * - DR39
+     - The LSB-node reset switches' junctions and route are in neither the padding's extraction nor
+       adc_core's wire estimates.
+     - risks the trim window
+     - The padding and the trim window on the extraction of everything on the LSB node.
+     - Open, next issue.

@@ -24,6 +24,8 @@ module activity_tb;
   logic        code_valid;
   logic [7:0]  err;
   logic        err_valid;
+  logic        err_flag;
+  logic        busy;
 
   // Trims that the test mode writes at tt without mismatch
   sar_logic dut (
@@ -31,7 +33,7 @@ module activity_tb;
     .trimp5(5'd2), .trimp6(5'd4), .trimp7(5'd8), .trimp8(5'd16), .trimp9(6'd32),
     .trimn5(5'd2), .trimn6(5'd4), .trimn7(5'd8), .trimn8(5'd17), .trimn9(6'd33),
     .tps, .tps_lsb, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
-    .code, .code_valid, .err, .err_valid
+    .code, .code_valid, .err, .err_valid, .err_flag, .busy
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -73,7 +75,17 @@ module activity_tb;
     end
   end
 
-  // The record starts on the first slot boundary after the first code and holds whole conversions
+  // Test words in the record: busy or err_valid at any rising edge
+  bit recording = 1'b0;
+  int word_cycles = 0;
+
+  always @(posedge clk) begin
+    if (recording && (busy !== 1'b0 || err_valid !== 1'b0))
+      word_cycles++;
+  end
+
+  // The reset is released on a falling edge and leaves the synchroniser two rising edges later. The record
+  // starts on the first slot boundary after the first code and holds whole conversions.
   initial begin
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
@@ -84,9 +96,12 @@ module activity_tb;
     $dumpvars(0, activity_tb.dut);
     samples = 0;
     codes = 0;
+    recording = 1'b1;
     repeat (CONVERSIONS * SLOT) @(posedge clk);
+    recording = 1'b0;
     $dumpflush;
-    $display("activity: conversions=%0d codes=%0d wrong=%0d", CONVERSIONS, codes, wrong);
+    $display("activity: conversions=%0d codes=%0d wrong=%0d word_cycles=%0d", CONVERSIONS, codes, wrong,
+             word_cycles);
     $finish;
   end
 

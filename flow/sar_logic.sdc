@@ -5,8 +5,11 @@ set period 125.0
 set half [expr {$period / 2}]
 create_clock -name clk -period $period [get_ports clk]
 
-# CMPCLK is clk inverted and gated by cmp_enable, and the comparator decides on its rising edge. The clock
-# is traced through the gate alone, not through the enable's register.
+# CMPCLK is clk inverted, through the clock gate of cmp_enable and the AND with the internal reset, and
+# the comparator decides on its rising edge. The clock is traced through those cells alone. STA checks the
+# gate's enable from the library cell but infers no gating check on the AND. None is needed, because
+# reset_n rises only after a high phase of clk in reset, in which the gate's latch took cmp_enable's reset
+# value, so CMPCLK is low when it rises.
 create_generated_clock -name cmp_clk -source [get_ports clk] -combinational -invert [get_ports cmp_clk]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -19,15 +22,19 @@ set_timing_derate -late -net_delay 1.05
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -early -net_delay 0.95
 
-# Tester pins and the reset change within 40 ns after a falling edge, as the tester of the calib bench
-# drives them, so the reset is released away from the rising edge
-set tester_pins [get_ports {rst_n test_side test_sel[*] trimp5[*] trimp6[*] trimp7[*] trimp8[*] trimp9[*]
+# The tester changes the selects and the trims within 40 ns after a falling edge
+set tester_pins [get_ports {test_side test_sel[*] trimp5[*] trimp6[*] trimp7[*] trimp8[*] trimp9[*]
                             trimn5[*] trimn6[*] trimn7[*] trimn8[*] trimn9[*]}]
 set_input_delay -clock clk -clock_fall -max 40.0 $tester_pins
 set_input_delay -clock clk -clock_fall -min 0.0 $tester_pins
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $tester_pins
 
-# test_en is asynchronous and meets its own two-flop synchroniser
+# rst_n reaches only the reset synchroniser's two flops, whose release may be metastable. Every other
+# register's recovery and removal is timed from the reset_n flop.
+set_false_path -from [get_ports rst_n]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports rst_n]
+
+# test_en meets its own two-flop synchroniser
 set_false_path -from [get_ports test_en]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports test_en]
 
@@ -46,7 +53,7 @@ set_output_delay -clock clk -min 0.0 $analog_outputs
 set_output_delay -clock clk -clock_fall -min 0.0 -add_delay $analog_outputs
 
 # Codes and error words are taken by the chip's logic on the next rising edge, with half a cycle to spare
-set result_outputs [get_ports {code[*] code_valid err[*] err_valid}]
+set result_outputs [get_ports {code[*] code_valid err[*] err_valid err_flag busy}]
 set_output_delay -clock clk -max $half $result_outputs
 set_output_delay -clock clk -min 0.0 $result_outputs
 

@@ -26,6 +26,16 @@ def trim_code(err_sum, msb, words=1):
     return min(max(trim_mid(msb) - round_half_away(err_sum / (2.0 * words)), 0), trim_max(msb))
 
 
+def trim_residual_lsb(errs, msb, trim):
+    """MSB's weight error in LSB left by a written trim, from words read at mid-code with the lower trims
+    in place: the words' mean at 0.125 LSB a count, and 0.25 LSB for each trim step from mid-code."""
+    if not errs:
+        raise MeasureError(f"no words on MSB {msb}")
+    if not 0 <= trim <= trim_max(msb):
+        raise MeasureError(f"trim {trim} of MSB {msb} outside 0..{trim_max(msb)}")
+    return sum(errs) / len(errs) / 8.0 + (trim - trim_mid(msb)) / 4.0
+
+
 # Simulator log
 
 TIME_REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")

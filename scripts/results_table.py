@@ -2,10 +2,12 @@
 
 Usage: python3 scripts/results_table.py build/signoff/ciel_probe
 Reads spec/table.md of the run and the rows of signoff/ciel_probe.toml and its locked limits, and
-adds where each figure comes from. A row of the configuration that the table lacks stops the script.
+adds where each figure comes from. The flow's rows are placed at the standard-cell library that gave
+them, from the flow bench's log. A row of the configuration that the table lacks stops the script.
 """
 
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -43,8 +45,33 @@ def table(run_dir):
     return found
 
 
+# The flow bench names the Liberty corner of each slack and of its power
+FLOW_WHERE = {
+    "setup_slack_ns": re.compile(r"^# worst setup slack \S+ ns at (sky130_fd_sc_hd__\w+),", re.M),
+    "hold_slack_ns": re.compile(r"^# worst hold slack \S+ ns at (sky130_fd_sc_hd__\w+),", re.M),
+    "logic_ua": re.compile(r"^# power all at (sky130_fd_sc_hd__\w+):", re.M),
+}
+
+
+def flow_where(run_dir):
+    """{figure: library} from the flow bench's log of the run; a figure without its line stops the script."""
+    logs = sorted((pathlib.Path(run_dir) / "spec" / "flow").glob("*/command.log"))
+    if len(logs) != 1:
+        raise SystemExit(f"expected one flow bench log in {run_dir}, found {len(logs)}")
+    text = logs[0].read_text()
+    where = {}
+    for figure, pattern in FLOW_WHERE.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise SystemExit(f"the flow bench's log names no single library for {figure}")
+        where[figure] = found[0]
+    where["route_violations"] = "routed layout"
+    return where
+
+
 def main(run_dir):
     found = table(run_dir)
+    libraries = flow_where(run_dir)
     print("| Row | Limit | Worst | Where | Status | From |")
     print("|---|---|---|---|---|---|")
     for row in rows():
@@ -52,7 +79,9 @@ def main(run_dir):
         if about not in found:
             raise SystemExit(f"the run's table has no row {row['name']}")
         _, limit, worst, unit, where, _, _, status = found[about]
-        bench = row["figure"].split(".")[0]
+        bench, figure = row["figure"].split(".")
+        if bench == "flow":
+            where = libraries.get(figure, where)
         worst_text = f"{worst} {unit}".strip() if worst else "not measured"
         status = status.replace(" on the schematic", "")
         print(f"| {row['name']} | {limit} {unit} | {worst_text} | {where} | {status} | {SOURCE[bench]} |")

@@ -56,6 +56,23 @@ def test_dc_error_needs_the_zero_input():
 
 # Trim rule
 
+def test_trim_residual_is_zero_for_the_trim_that_the_rule_writes():
+    assert measure.trim_residual_lsb([8, 8, 8, 8], 5, 12) == 0.0
+    assert measure.trim_residual_lsb([-4, -4], 9, 33) == -0.25
+    # one step too light, one step too heavy
+    assert measure.trim_residual_lsb([8, 8, 8, 8], 5, 11) == -0.25
+    assert measure.trim_residual_lsb([0, 2], 7, 16) == 0.125
+
+
+def test_trim_residual_refuses_no_words_and_a_trim_off_the_range():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_residual_lsb([], 5, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_residual_lsb([1], 8, 32)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_residual_lsb([1], 9, -1)
+
+
 def test_trim_code_rounds_and_clamps():
     assert measure.trim_code(8, 5) == 12      # +1.0 LSB heavy: four 0.25 LSB steps off
     assert measure.trim_code(-8, 5) == 20

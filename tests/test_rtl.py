@@ -9,8 +9,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "benches" / "tester.sv", ROOT / "rtl" / "sar_logic.sv",
-           ROOT / "tests" / "rtl" / "tb_sar_logic.sv"]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from rtl_sources import SIMULATION as RTL  # noqa: E402
+
+SOURCES = [ROOT / "benches" / "tester.sv", *RTL, ROOT / "tests" / "rtl" / "tb_sar_logic.sv"]
 RESULT = re.compile(r"^tb_sar_logic: (\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
@@ -39,7 +42,6 @@ def test_sar_logic(tmp_path):
 def test_tester_package_matches_the_python_rule(tmp_path):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp must be installed")
-    sys.path.insert(0, str(ROOT / "scripts"))
     import measure
 
     image = tmp_path / "tb_tester.vvp"

@@ -33,7 +33,13 @@ CASES = {
     "trim_mixed": (0.94, 1.3, 40.0, 0.6, {"trims": [21, 10, 19, 12, 42]}, {"trims": [10, 21, 12, 19, 21]},
                    "binary MSBs with a different trim pattern on each MSB and side, 1.3 LSB of offset, "
                    "a 40 ns decision"),
+    "saturate": (0.92, 1.45, 2.2, 0.6, [2.0, -2.0, 2.5, -1.5, 36.0], [-3.0, 1.0, -4.5, 3.5, -36.5],
+                 "errors of 36 and -36.5 units on MSB 9, beyond the residue range, and errors on the trim grid "
+                 "below them, 1.45 LSB of offset"),
 }
+
+# Cases whose errors lie beyond the trim range on purpose, so that their words saturate
+BEYOND_RANGE = {"saturate"}
 
 
 def msb_errors(spec):
@@ -64,6 +70,8 @@ def params_file(name):
     for key, spec in (("hp", p_spec), ("hn", n_spec)):
         errors = msb_errors(spec)
         for k, error in zip(MSBS, errors):
+            if name in BEYOND_RANGE:
+                continue
             if not -trim_mid(k) / 2 - 1 <= error <= (trim_max(k) - trim_mid(k)) / 2 + 1:
                 raise ValueError(f"{name}: error {error} u on MSB {k} is far outside the trim range")
         for index, value in enumerate(transfers(scale, errors)):

@@ -26,6 +26,8 @@ module tb_sar_logic;
   logic        code_valid;
   logic [7:0]  err;
   logic        err_valid;
+  logic        err_flag;
+  logic        busy;
 
   sar_logic dut (
     .clk, .rst_n, .cmp, .test_en, .test_side, .test_sel,
@@ -34,7 +36,7 @@ module tb_sar_logic;
     .trimn5(trim_n[5][4:0]), .trimn6(trim_n[6][4:0]), .trimn7(trim_n[7][4:0]), .trimn8(trim_n[8][4:0]),
     .trimn9(trim_n[9]),
     .tps, .tps_lsb, .cmp_clk, .smp, .smp_trimp, .smp_trimn, .up_p, .dn_p, .up_n, .dn_n,
-    .code, .code_valid, .err, .err_valid
+    .code, .code_valid, .err, .err_valid, .err_flag, .busy
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -239,12 +241,28 @@ module tb_sar_logic;
       shape_error("tps rises off the rising clock edge");
   end
 
-  // The first conversion after a reset or a word tracks for eight cycles
+  // The first conversion after a reset, a word or a trim change tracks for eight cycles
   bit  long_track = 1'b0;
   int  long_tracks = 0;
 
   always @(posedge rst_n) long_track = 1'b1;
   always @(posedge err_valid) long_track = 1'b1;
+
+  // A trim change restarts tracking too
+  int retracks = 0;
+
+  always @(posedge clk)
+    if (rst_n === 1'b1 && dut.retrack) begin
+      retracks++;
+      long_track = 1'b1;
+    end
+
+  // Words started and busy rises
+  int words_started = 0;
+  int busy_rises = 0;
+
+  always @(posedge dut.in_word) words_started++;
+  always @(posedge busy) busy_rises++;
 
   always @(negedge tps) begin
     real width;
@@ -252,7 +270,7 @@ module tb_sar_logic;
     if (long_track && !dut.in_word && rst_n === 1'b1) begin
       long_tracks++;
       if (width < 7.5 * PERIOD)
-        shape_error($sformatf("first tracking after a reset or a word lasts %0.1f ns", width));
+        shape_error($sformatf("first tracking after a reset, a word or a trim change lasts %0.1f ns", width));
     end
     long_track = 1'b0;
     if (clk !== 1'b0)
@@ -287,15 +305,29 @@ module tb_sar_logic;
     return heavy - light;
   endfunction
 
-  task automatic wait_word(output int value, output int residue_a);
+  // Four-phase handshake: err_valid is read on the falling clock edges
+  task automatic wait_word(output int value, output int residue_a, output bit flag);
     int cycles = 0;
     do begin
       @(negedge clk);
       cycles++;
     end while (!err_valid && cycles < 64);
     check(err_valid === 1'b1, "err_valid never came");
+    check(busy === 1'b0, "busy high with err_valid");
     value = $signed(err);
+    flag = err_flag;
     residue_a = dut.residue_a;
+  endtask
+
+  // err_valid falls on the third rising edge after test_en falls on a falling edge
+  task automatic end_word();
+    int cycles = 0;
+    test_en = 1'b0;
+    while (err_valid && cycles < 8) begin
+      @(negedge clk);
+      cycles++;
+    end
+    check(err_valid === 1'b0 && cycles == 3, $sformatf("err_valid fell %0d cycles after test_en", cycles));
   endtask
 
   task automatic check_word(input logic side, input int k, input int value, input int residue_a);
@@ -316,16 +348,20 @@ module tb_sar_logic;
   endtask
 
   task automatic run_word(input logic side, input int k, input int delay_cycles, output int value);
-    int residue_a;
+    int residue_a, rises;
+    bit flag;
     @(negedge clk);
     test_side = side;
     test_sel = 3'(k - 5);
     repeat (delay_cycles + 1) @(negedge clk);
     test_en = 1'b1;
-    wait_word(value, residue_a);
-    test_en = 1'b0;
+    rises = busy_rises;
+    wait_word(value, residue_a, flag);
+    end_word();
     check_word(side, k, value, residue_a);
-    repeat (2) @(negedge clk);
+    check(!flag && busy_rises == rises + 1,
+          $sformatf("side %s MSB %0d: err_flag %b and %0d busy rises", side ? "N" : "P", k, flag,
+                    busy_rises - rises));
   endtask
 
   task automatic calibrate(input bit exact);
@@ -350,6 +386,12 @@ module tb_sar_logic;
   endtask
 
   // Conversions
+  task automatic wait_sampling();
+    do
+      @(negedge tps);
+    while (smp !== 1'b1);
+  endtask
+
   task automatic convert(input real difference, output int value);
     int strobes = 0;
     int cycles = 0;
@@ -397,8 +439,9 @@ module tb_sar_logic;
 
   // Cases
   initial begin
-    int value, first, second, cycles;
-    logic [227:0] outputs;
+    int value, first, drops, starts, rises, residue, trim, ideal;
+    bit flag;
+    logic [229:0] outputs;
 
     for (int k = 5; k < 10; k++) begin
       trim_p[k] = 6'(mid(k));
@@ -412,7 +455,8 @@ module tb_sar_logic;
     rst_n = 1'b1;
     #10 rst_n = 1'b0;
     #1;
-    outputs = {tps, tps_lsb, cmp_clk, smp, smp_trimp, smp_trimn, up_p, dn_p, up_n, dn_n, code, code_valid, err, err_valid};
+    outputs = {tps, tps_lsb, cmp_clk, smp, smp_trimp, smp_trimn, up_p, dn_p, up_n, dn_n, code, code_valid, err,
+               err_valid, err_flag, busy};
     check(!$isunknown(outputs), "unknown output after reset");
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
@@ -435,30 +479,96 @@ module tb_sar_logic;
     check(trim_p[5] == 12 && trim_n[5] == 20 && trim_p[9] == 28 && trim_n[9] == 36, "known-answer trims");
     check_conversions(1'b1);
 
-    // A second request in mid-word runs after the first, with its own selection
+    // A rising edge during a word starts nothing, and the fall before it flags the word
     @(negedge clk);
     test_side = 1'b0;
     test_sel = 3'd0;
     @(negedge clk);
     test_en = 1'b1;
+    starts = words_started;
     repeat (8) @(negedge clk);
     test_en = 1'b0;
     repeat (3) @(negedge clk);
-    test_sel = 3'd3;
-    @(negedge clk);
     test_en = 1'b1;
-    wait_word(first, value);
-    cycles = 0;
-    do begin
+    wait_word(first, value, flag);
+    check(first == 8 && flag,
+          $sformatf("a word with test_en low in it gives %0d with err_flag %b, expected 8 flagged", first, flag));
+
+    // err_valid stays high while test_en does, and err holds
+    drops = 0;
+    repeat (3 * WORD_CYCLES) begin
       @(negedge clk);
-      cycles++;
-    end while (!err_valid && cycles < 64);
-    second = $signed(err);
+      if (err_valid !== 1'b1 || $signed(err) != first || err_flag !== 1'b1 || busy !== 1'b0)
+        drops++;
+    end
+    check(drops == 0 && words_started == starts + 1,
+          $sformatf("test_en held high: %0d cycles without err_valid, err or err_flag held, %0d words started",
+                    drops, words_started - starts));
+    end_word();
+    repeat (WORD_CYCLES) @(negedge clk);
+    check(words_started == starts + 1 && $signed(err) == first,
+          $sformatf("%0d words started by two rising edges, one within the word", words_started - starts));
+
+    // Selects that name no MSB run no word and return -128 flagged
+    for (int sel = 5; sel < 8; sel++) begin
+      @(negedge clk);
+      test_sel = 3'(sel);
+      @(negedge clk);
+      test_en = 1'b1;
+      starts = words_started;
+      rises = busy_rises;
+      wait_word(value, residue, flag);
+      end_word();
+      check(value == -128 && flag && words_started == starts && busy_rises == rises,
+            $sformatf("select %0d gives %0d with err_flag %b, %0d words and %0d busy rises", sel, value, flag,
+                      words_started - starts, busy_rises - rises));
+    end
+
+    // test_en held high through a reset starts no word until it has been low
+    @(negedge clk);
+    rst_n = 1'b0;
+    test_en = 1'b1;
+    test_sel = 3'd2;
+    #1;
+    check(err_valid === 1'b0 && busy === 1'b0 && err === 8'd0 && err_flag === 1'b0,
+          "err_valid, busy, err or err_flag not cleared by a reset");
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    starts = words_started;
+    repeat (40) @(negedge clk);
+    check(words_started == starts && err_valid === 1'b0,
+          $sformatf("test_en held high through a reset started %0d words", words_started - starts));
     test_en = 1'b0;
-    check(first == 8, $sformatf("first word of a toggled request gives %0d, expected 8", first));
-    check(cycles == WORD_CYCLES && second == -8,
-          $sformatf("second word gives %0d after %0d cycles, expected -8 after %0d", second, cycles,
-                    WORD_CYCLES));
+    run_word(1'b1, 6, 0, value);
+    check(value == 8, $sformatf("the first word after a reset gives %0d, expected 8", value));
+
+    // A trim pin moved during a conversion and restored before the next tracking edge changes nothing
+    vin_p = 0.5 + inputs[4] / 2.0;
+    vin_n = 0.5 - inputs[4] / 2.0;
+    wait_sampling();
+    @(negedge clk);
+    trim = trim_p[9];
+    trim_p[9] = 6'd0;
+    starts = retracks;
+    @(posedge code_valid);
+    @(negedge clk);
+    value = code;
+    trim_p[9] = trim;
+    ideal = int'($floor((1023.0 + 1024.0 * inputs[4]) / 2.0));
+    check(value == ideal && retracks == starts,
+          $sformatf("trimp9 moved during a conversion: code %0d, expected %0d, and %0d retracks", value, ideal,
+                    retracks - starts));
+
+    // Kept, it restarts tracking once and the conversions after it use it
+    wait_sampling();
+    @(negedge clk);
+    trim_p[9] = 6'd0;
+    starts = retracks;
+    convert(inputs[4], value);
+    check(retracks == starts + 1 && value != ideal,
+          $sformatf("trimp9 moved and kept: %0d retracks and code %0d, expected 1 and not %0d", retracks - starts,
+                    value, ideal));
+    trim_p[9] = trim;
 
     // Words started at every phase of a conversion
     for (int delay = 0; delay < 16; delay++) begin
@@ -490,7 +600,8 @@ module tb_sar_logic;
 
     check(rule_errors == 0, $sformatf("%0d driver or sampling rule violations", rule_errors));
     check(shape_errors == 0, $sformatf("%0d cmp_clk or tps shape errors", shape_errors));
-    check(long_tracks > 10, $sformatf("only %0d long trackings after resets and words were seen", long_tracks));
+    check(long_tracks > 10, $sformatf("only %0d long trackings after resets, words and trim changes were seen",
+                                      long_tracks));
     check(lsb_reset_errors == 0, $sformatf("%0d cycles with tps_lsb out of step", lsb_reset_errors));
     check(hold_events > 0 && hold_errors == 0,
           $sformatf("%0d of %0d word starts during tracking drove a plate at once", hold_errors, hold_events));

@@ -50,9 +50,10 @@ on its LSB node; the other side's MSB would be untrimmed when the first side is 
 sixth trim bit of 16 units, since its bias with the drawn array's parasitics and 4 sigma of mismatch
 reaches about 16.4 units (see the trim window note).
 
-## Tracking after a reset or a word
+## Tracking after a reset, a word or a trim change
 
-The first conversion after a reset or a test word tracks for eight cycles instead of three. The trims'
+The first conversion after a reset, a test word or a change of the trim words tracks for eight cycles
+instead of three. The trims'
 sampling switches close at the first edge after reset and the word leaves the top plates away from VCMT,
 and both pull charge from VCMT's decoupling. Five more cycles of tracking let it settle within 5 mV before
 that conversion samples.
@@ -88,6 +89,7 @@ supply in the first runs.
 The plan quotes 0.2 kohm um for a plain NMOS at VCMT. A DC sweep at ss, 1.62 V, -40 C gave 2.6 kohm um
 (W = 1 um, L = 0.15 um), and the reset switches are sized from that figure (2 um on each MSB node, 4 um on
 each LSB node).
+
 ## The model runs in Verilator
 
 The plan runs the real-number model in Icarus. One model bench run, 25 000 conversions with the tester's
@@ -96,7 +98,20 @@ minute that 63 runs in CI allow. Built with Verilator (`--binary --timing`), the
 same codes bit for bit at tt, ss_cold and ff_hot in 27 to 46 seconds, so the model bench uses
 Verilator. The logic bench and the agree bench, which convert far fewer samples, stay in Icarus.
 
-## Test words queue one edge
+## The tester interface
 
-One rising edge of test_en that arrives during a word is held and served after it; further edges during
-the same word merge into the held one. The tester waits for err_valid before it raises test_en again.
+The product core's interface table is built as drawn, with these choices where it leaves room:
+
+- err_valid is a level from the end of a word until test_en is seen low, and busy is a register that
+  falls as err_valid rises. A rising edge of test_en during a word starts nothing and is not kept, where
+  the first landings queued one. The fall before such an edge has already flagged the word.
+- err_flag also flags a word whose handshake broke (test_en low, or test_sel or test_side moved, before
+  err_valid), and a refused select (test_sel 5 to 7) reads -128, which no word can, and abandons the
+  conversion in flight, since its drivers were held.
+- The trims are copied into the shadow on every tracking edge whose next cycle tracks too, whenever they
+  differ, not only at the first edge of a conversion. The edge into cycle 0 moves every MSB's gates, and a
+  trim's mask must not change there (logic notes).
+- Every word start holds the drivers off for a cycle, not only a start during tracking, so that the
+  masks of the tested MSB can change under the hold.
+- The production program reads every MSB again after the trims are written and rejects a part on what
+  the trims leave (datasheet).
