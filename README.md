@@ -26,15 +26,25 @@ the measurement scripts (histogram, DNL, INL, spectrum) with their tests under `
 datasheet, the design notes, the trim window, the model, the flow, the crossings and the design review
 table.
 
+A tester or the host chip runs the test mode on a four-phase handshake: it raises test_en while err_valid
+is low, reads err and err_flag once err_valid is high, then lowers test_en and waits for err_valid to fall.
+A word that must not be used comes back with err_flag (a clipped residue, a select that names no MSB, or a
+handshake broken during the word). The trim words are copied into a shadow register while the converter
+tracks and at each word's start, so a pin that moves during a conversion changes no code, and a change
+gives the next conversion eight cycles of tracking. rst_n is released through two flops, and CMPCLK and
+the registers that load rarely are clocked through the library's clock-gate cell. The datasheet's
+"Interface timing" section gives every latency, and its production program the limits that reject a part.
+
 ## Results
 
-Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of da52452 (`bash .ci/run` with
-an empty HOME, 2026-12-22); the commits after it change only the documentation and its plots. The whole CI
-run took 25.2 minutes of wall time on 8 cores (23.3 minutes on the same machine for a6a63ff, with the same
-table), and `signoff run` ended SIGNOFF PASS on all three configurations. The worst case of every corner
-and sample that the row names is given, with where it occurred and what was simulated. signoff labels
-every row "met on the schematic" because the sampler, the reference drivers and the bias block are
-schematics; the array and the comparator in those runs are the extracted layouts.
+Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of 94472db (`bash .ci/run` with
+an empty HOME, 2026-12-23); the commits after it change only the documentation. The whole CI run took 26.2
+minutes of wall time on 8 cores, and `signoff run` ended SIGNOFF PASS on all three configurations. The
+worst case of every corner and sample that the row names is given, with where it occurred and what was
+simulated. signoff labels every row "met on the schematic" because the sampler, the reference drivers and
+the bias block are schematics; the array and the comparator in those runs are the extracted layouts. The
+flow's rows are placed at the standard-cell library that gave them: the flow times four libraries, slow
+at 1.60 V and fast at 1.95 V, each at -40 and 100 C, and takes power at the typical one (doc/flow.md).
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
@@ -45,38 +55,40 @@ schematics; the array and the comparator in those runs are the extracted layouts
 | dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
 | comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |
-| model_dnl | at most 0.8 LSB | 0.55 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_dnl | at most 0.8 LSB | 0.5999 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | model_missing_codes | at most 0  | 0 | tt sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_inl | at most 1.5 LSB | 0.4443 LSB | ss_cold sample 11 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr | at least 58 dB | 60.313 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr_stretch | at least 60 dB | 60.313 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_inl | at most 1.5 LSB | 0.439 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr | at least 58 dB | 60.262 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr_stretch | at least 60 dB | 60.262 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | supply_analog | at most 200 uA | 110.69 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| supply_logic | at most 200 uA | 85.5 uA | tt | met | routed netlist of sar_logic |
+| supply_logic | at most 200 uA | 37.49 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
 | model_agreement | at most 1 LSB | 0 LSB | tt | met | model and transistors |
 | logic_bench | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | logic_reset | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
-| flow_violations | at most 0  | 0 | tt | met | routed netlist of sar_logic |
-| flow_setup_slack | at least 0 ns | 4.296 ns | tt | met | routed netlist of sar_logic |
-| flow_hold_slack | at least 0 ns | 0.25 ns | tt | met | routed netlist of sar_logic |
+| flow_violations | at most 0  | 0 | routed layout | met | routed netlist of sar_logic |
+| flow_setup_slack | at least 0 ns | 3.29 ns | sky130_fd_sc_hd__ss_n40C_1v60 | met | routed netlist of sar_logic |
+| flow_hold_slack | at least 0 ns | 0.167 ns | sky130_fd_sc_hd__ff_100C_1v95 | met | routed netlist of sar_logic |
 | sampler_ronc_spread | at most 0.8 ns | 0.60062 ns | ss_cold | met | schematic sampler with the extracted array |
 | sampler_well_forward | at most 300 mV | 264.99 mV | ff_hot | met | schematic sampler with the extracted array |
-| vcmt_droop | at most 5 mV | 2.628 mV | ss_cold | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| logic_current | at most 40 uA | 37.49 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
+| vcmt_droop | at most 5 mV | 2.619 mV | ss_cold | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 
-The goal supply_current_ua (supply_analog plus supply_logic) is 196.2 uA against 200 uA. The same CI run
-ends SIGNOFF PASS on signoff/cdac.toml (DRC with KLayout and Magic, LVS of 380 devices and 81 ports,
-capacitance extraction, its own row, and a planted layout fault that LVS catches) and on
-signoff/comparator.toml (the same checks, and a planted circuit fault that comp_delay catches). On
-ciel_probe the planted logic fault is caught by logic_bench (62 failures) and the planted sampler fault by
+The goal supply_current_ua (supply_analog plus supply_logic) is 148.2 uA against 200 uA, of which the
+logic now draws 37.5 uA instead of 85.5 uA. logic_current holds the logic to the product's own budget of
+40 uA. The same CI run ends SIGNOFF PASS on signoff/cdac.toml (DRC with KLayout and Magic, LVS of 380
+devices and 81 ports, capacitance extraction, its own row, and a planted layout fault that LVS catches) and
+on signoff/comparator.toml (the same checks, and a planted circuit fault that comp_delay catches). On
+ciel_probe the planted logic fault is caught by logic_bench (88 failures) and the planted sampler fault by
 model_sndr (51.7 dB at ss_cold).
 
-Each of the nine calib runs (ten test words, the charge-sharing reference and eight conversions on
-transistors) took 8.7 to 11.2 minutes of CPU on one thread in that CI run; the run at tt took 8.69
-minutes. A model run, block simulations included, took 31 to 47 seconds, and the agree run 8.91 minutes.
-The production tester reads four words on each MSB and trims from their sum. The model's tester does
-the same with its noise, while calib reads one word, because a noiseless transient repeats it to within
-a count (the calib_words bench, outside CI, and the trim window note).
-IBIAS is drawn from VDD through the bias mirror, so supply_analog counts its 10 uA twice, once in I(VDD)
-and once for the generator that supplies it.
+Each of the nine calib runs (ten test words with the four-phase handshake, the charge-sharing reference
+and eight conversions on transistors) took 10.0 to 10.8 minutes of CPU on one thread in that CI run; the
+run at tt took 10.46 minutes. A model run, block simulations included, took 30 to 50 seconds, the agree
+run 8.94 minutes and the logic bench 22.4 seconds. The production tester reads four words on each MSB and
+trims from their sum, then reads every MSB again. The model's tester does the same with its noise, while
+calib reads one word, because a noiseless transient repeats it to within a count (the calib_words bench,
+outside CI, and the trim window note). IBIAS is drawn from VDD through the bias mirror, so supply_analog
+counts its 10 uA twice, once in I(VDD) and once for the generator that supplies it.
 
 The datasheet (doc/datasheet.md) holds the same table with the offset, trims and curves. signoff/pending
 lists what is still open in the design, each with its reason. `make crossings` runs each block's

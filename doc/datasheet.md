@@ -5,7 +5,8 @@ offset-binary code at 500 kS/s, from one 8 MHz clock. It runs from 1.62 to 1.98 
 capacitor array is trimmed once at production test. The trim words are static pins, so the chip that
 carries ciel-probe keeps them in its own one-time memory and drives them for ever after.
 
-Offset is reported before trim and is not corrected. The performance table below is that of the latest sign-off run.
+Offset is reported before trim and is not corrected. The performance table below is that of the latest
+sign-off run.
 
 ## Pins
 
@@ -26,7 +27,7 @@ Offset is reported before trim and is not corrected. The performance table below
 | err[7:0], err_valid | out | Test-mode error word. err_valid is high from the end of a word until test_en is seen low |
 | err_flag | out | With err_valid: the word must not be used (residue clipped, select out of range, or handshake broken) |
 | busy | out | High from the start of a word until err_valid rises. Advisory only |
-| VPWR, VGND | supply | Supply of the logic (sky130_fd_sc_hd cells), 1.62 to 1.95 V, the top of the cells' characterised range |
+| VPWR, VGND | supply | Supply of the logic (sky130_fd_sc_hd cells), 1.62 to 1.98 V like AVDD. The cells' libraries stop at 1.95 V and 100 C, which is where the logic's timing is checked (flow note) |
 
 ## Conversion
 
@@ -101,10 +102,14 @@ A word is never used for a trim when err_flag is set, and a flagged word is not 
 the handshake of a working tester never breaks, and a clipped residue means the MSB lies outside the range
 that the test mode measures.
 
-A trim leaves at most half a step, 0.125 LSB, and the sums of four words carry about 0.04 LSB rms of
-comparator noise each, so r stays well inside ±0.375 LSB on a good part. The model bench prints the
-largest |r| of each run (reread_residual_lsb), which was at most 0.22 LSB over the 21 model runs at tt
-(`signoff sim signoff/ciel_probe.toml model --corner tt`, 2026-12-23).
+A trim leaves at most half a step, 0.125 LSB, and each sum of four words carries the comparator's noise,
+about 0.05 LSB rms at tt and 0.07 LSB at ff_hot, so r stays inside ±0.375 LSB on a good part. The model
+bench prints the largest |r| of each run (reread_residual_lsb), and its 63 runs in the sign-off run read
+at most 0.22 LSB at tt, 0.25 LSB at ss_cold and 0.31 LSB at ff_hot, where the noise is largest. The
+re-read catches trims on the pins that differ from those the words asked for, as when they come back
+from the one-time memory: a wrong bit worth one unit or more on MSB k moves MSB k + 1's r by 0.5 LSB or
+more. It cannot see MSB 9's own trim, because a word holds the tested MSB at mid-code. The offset after
+trim and the final test's DC codes cover that.
 
 The offset before trim is set by the trims at mid-code, not by the comparator. At mid-code every MSB
 carries the weight of its trim's mid-code, which the written trims then mostly take away. At tt the
@@ -112,8 +117,9 @@ tester writes 2, 4, 8, 16 and 32 on the P side and 2, 4, 8, 17 and 33 on the N s
 trims carry 66 half-unit steps more than the written ones over both sides, and 66 / 8 = 8.25 LSB. calib
 read +8 LSB before trim at tt, and -1 LSB after, while the comparator's offset there is -0.035 mV, or
 0.02 LSB (model bench at tt, its block simulation of the extracted comparator). With mismatch the
-comparator's offset adds to it: over the 20 mismatch samples of that model run at tt it was -1.9 to
-+2.1 LSB, and the offset before trim 5 to 9 LSB.
+comparator's offset adds to it. Over the 20 mismatch samples at tt the model bench of the sign-off run
+read a comparator offset of -1.9 to +2.1 LSB and an offset before trim of 5 to 9 LSB, and over all 63
+runs 3 to 10 LSB.
 
 ## Interface timing
 
@@ -254,10 +260,11 @@ the last word's err_valid. Trims and selects are written while the tester answer
 
 ## Performance
 
-Every row of the specification, with the project's own rows on the sampler and VCMT at the end, from
-`signoff run signoff/ciel_probe.toml` in CI on a clean clone (`bash .ci/run`, 2026-12-22), which ended
-SIGNOFF PASS. The worst figure over every corner and mismatch sample that the row names is given, with
-where it occurred. Rows on calib take 2 mismatch samples a corner, the model's linearity rows 20.
+Every row of the specification, with the project's own rows on the sampler, the logic's current and VCMT,
+from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of 94472db (`bash .ci/run`,
+2026-12-23), which ended SIGNOFF PASS. The worst figure over every corner and mismatch sample that the row
+names is given, with where it occurred, and the flow's rows name the standard-cell library that gave them.
+Rows on calib take 2 mismatch samples a corner, the model's linearity rows 20.
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
@@ -268,28 +275,29 @@ where it occurred. Rows on calib take 2 mismatch samples a corner, the model's l
 | dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
 | comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |
-| model_dnl | at most 0.8 LSB | 0.55 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_dnl | at most 0.8 LSB | 0.5999 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | model_missing_codes | at most 0  | 0 | tt sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_inl | at most 1.5 LSB | 0.4443 LSB | ss_cold sample 11 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr | at least 58 dB | 60.313 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr_stretch | at least 60 dB | 60.313 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_inl | at most 1.5 LSB | 0.439 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr | at least 58 dB | 60.262 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr_stretch | at least 60 dB | 60.262 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | supply_analog | at most 200 uA | 110.69 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| supply_logic | at most 200 uA | 85.5 uA | tt | met | routed netlist of sar_logic |
+| supply_logic | at most 200 uA | 37.49 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
 | model_agreement | at most 1 LSB | 0 LSB | tt | met | model and transistors |
 | logic_bench | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | logic_reset | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
-| flow_violations | at most 0  | 0 | tt | met | routed netlist of sar_logic |
-| flow_setup_slack | at least 0 ns | 4.296 ns | tt | met | routed netlist of sar_logic |
-| flow_hold_slack | at least 0 ns | 0.25 ns | tt | met | routed netlist of sar_logic |
+| flow_violations | at most 0  | 0 | routed layout | met | routed netlist of sar_logic |
+| flow_setup_slack | at least 0 ns | 3.29 ns | sky130_fd_sc_hd__ss_n40C_1v60 | met | routed netlist of sar_logic |
+| flow_hold_slack | at least 0 ns | 0.167 ns | sky130_fd_sc_hd__ff_100C_1v95 | met | routed netlist of sar_logic |
 | sampler_ronc_spread | at most 0.8 ns | 0.60062 ns | ss_cold | met | schematic sampler with the extracted array |
 | sampler_well_forward | at most 300 mV | 264.99 mV | ff_hot | met | schematic sampler with the extracted array |
-| vcmt_droop | at most 5 mV | 2.628 mV | ss_cold | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| logic_current | at most 40 uA | 37.49 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
+| vcmt_droop | at most 5 mV | 2.619 mV | ss_cold | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 
 Where a row is judged on transistors, the capacitor array and the comparator are their extracted
 layouts (capacitance only) and the sampler, the reference drivers and the bias block are schematics.
 The model takes its parameters from block simulations of the same netlists at the same corner and
 sample. supply_analog counts the 10 uA of IBIAS twice, once in I(VDD) and once for the generator that
-supplies it. The goal supply_current_ua, supply_analog plus supply_logic, is 196.2 uA against 200 uA.
+supplies it. The goal supply_current_ua, supply_analog plus supply_logic, is 148.2 uA against 200 uA.
 
 Other figures of the same run:
 
@@ -298,8 +306,9 @@ Other figures of the same run:
 | Offset before trim | 7 to 9 LSB over the nine calib runs (8 at tt), 3 to 10 LSB over the 63 model runs | calib, model |
 | Offset after trim | -2 to 0 LSB over the nine calib runs (-1 at tt) | calib |
 | Trims written, model, 63 runs | MSB 5: 1 to 2, MSB 6: 2 to 5, MSB 7: 5 to 9, MSB 8: 10 to 18, MSB 9: 20 to 36; none at an end code | model |
-| SNDR over the 60 mismatch samples | 59.95 dB at worst (ff_hot sample 1) | model |
-| VCMT deviation with mismatch | 4.52 mV at worst (ss_cold sample 1) | calib |
+| What the trims leave, from the words read again, 63 runs | 0.31 LSB at worst (ff_hot sample 4), 0.22 LSB at tt | model |
+| SNDR over the 60 mismatch samples | 59.91 dB at worst (ff_hot sample 1) | model |
+| VCMT deviation with mismatch | 4.51 mV at worst (ss_cold sample 1) | calib |
 | Comparator delay, 1.2 mV after 0.9 V of the other sign | 0.82 to 2.22 ns | comp, extracted comparator |
 
 ## Curves
@@ -307,12 +316,13 @@ Other figures of the same run:
 The curves are drawn by `python3 scripts/plot_datasheet.py all doc RUN SWEEP...` from the run named
 under each.
 
-DNL and INL after trim, of the model run with the largest |DNL| (ff_hot sample 1, 0.55 LSB, model bench of the same sign-off run):
+DNL and INL after trim, of the model run with the largest |DNL| (ff_hot sample 1, 0.60 LSB, model bench
+of the same sign-off run):
 
 ![DNL and INL](model_linearity.png)
 
 Output spectrum of a -0.5 dBFS sine near Nyquist, 4096 points, of the model run with the lowest SNDR
-(ff_hot without mismatch, 60.31 dB, model bench of the same sign-off run):
+(ff_hot without mismatch, 60.26 dB, model bench of the same sign-off run):
 
 ![Spectrum](model_spectrum.png)
 

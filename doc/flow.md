@@ -31,8 +31,9 @@ detailed router), and the bench took 6.5 minutes of wall time in all. An earlier
 (`python3 benches/flow.py`), which timed the four libraries in one STA session, gave the same four
 figures and the same databases from synthesis on. Timing comes from the routed layout with the
 parasitics that OpenRCX extracted from it, power from the same layout at the typical library with the
-switching activity of a gate-level simulation of the routed netlist. No `signoff run` was made with this
-configuration.
+switching activity of a gate-level simulation of the routed netlist. The flow bench of the sign-off run
+in CI (`signoff run signoff/ciel_probe.toml` on a clean clone of 94472db, 2026-12-23) printed the same
+four figures.
 
 | Figure | Value | Limit | Where |
 |---|---|---|---|

@@ -206,23 +206,32 @@ code with no hit. SNDR is taken from the FFT of the sine's codes with no window:
 other bin but DC. scripts/linearity.py and scripts/spectrum.py compute them and also run on their own on a
 record.
 
-The bench prints dnl_lsb, inl_lsb, missing_codes, sndr_db, sfdr_db, thd_db, the offset before trim, every
-err and trim, the parameters (offset, noise, ktc and memory in mV, delay in ns, and noise and offset in LSB
+The model's tester follows the four-phase handshake of the datasheet, stops the run on a flagged word,
+and reads every MSB again once the trims are written. The bench prints dnl_lsb, inl_lsb, missing_codes,
+sndr_db, sfdr_db, thd_db, the offset before trim, every err and trim, reread_residual_lsb (the largest
+|r| that the trims leave, from the words read again, as the datasheet's production program computes it),
+the parameters (offset, noise, ktc and memory in mV, delay in ns, and noise and offset in LSB
 at the comparator), the MSB weight errors from the AC transfers with the trims written, each side's
 spread of the tracking lag, and cpu_seconds. A trim written at 0 or at its top code is flagged in the log
 with `# trim at an end code:`.
 
 ## Results
 
-The model bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone,
-2026-12-22, Verilator, 63 runs, four test words on each MSB) met every model row: |DNL| 0.55 LSB at worst
-(ff_hot sample 1), |INL| 0.44 LSB (ss_cold sample 11), no missing code, and SNDR 60.31 dB at worst
-without mismatch (ff_hot) and 59.95 dB at worst over the 60 mismatch samples. No trim landed on an end
-code. A run took 31 to 47 s of CPU. The same run applied tests/faults/sampler_body_delay_tap.patch to a
-copy and read 51.7 dB at ss_cold. The sign-off run before the tester read four words (one word on each
-MSB, same netlists) gave |DNL| 0.65 LSB (ff_hot sample 7), |INL| 0.57 LSB and 59.53 dB over the samples.
-The tables below are the design runs that came before, each on a copy of signoff/ciel_probe.toml with
-this bench added (build/dev/model.toml), with a tester that read one word on each MSB.
+The model bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone of
+94472db, 2026-12-23, Verilator, 63 runs, four test words on each MSB with the four-phase handshake, and
+every MSB read again) met every model row: |DNL| 0.60 LSB at worst (ff_hot sample 1), |INL| 0.44 LSB
+(ff_hot sample 1), no missing code, and SNDR 60.26 dB at worst without mismatch (ff_hot) and 59.91 dB at
+worst over the 60 mismatch samples. No trim landed on an end code, and the words read again left at most
+0.31 LSB (ff_hot sample 4). A run took 30 to 50 s of CPU. The same run applied
+tests/faults/sampler_body_delay_tap.patch to a copy and read 51.7 dB at ss_cold. The sign-off run of
+2026-12-22, with the same netlists and the logic before its handshake and clock gating, gave |DNL| 0.55
+LSB (ff_hot sample 1), |INL| 0.44 LSB (ss_cold sample 11) and 60.31 dB. The tester's sequence has more
+words now, which moves every conversion to another place in the model's seeded noise; that this, and not
+the logic, moved the figures was not shown by a run of its own. The sign-off run before the tester read
+four words (one word on each MSB, same netlists) gave |DNL| 0.65 LSB (ff_hot sample 7), |INL| 0.57 LSB and
+59.53 dB over the samples. The tables below are the design runs that came before, each on a copy of
+signoff/ciel_probe.toml with this bench added (build/dev/model.toml), with a tester that read one word on
+each MSB.
 
 Model runs with parameters from the schematic sampler, drivers and bias and the extracted array and
 comparator. Each is one `signoff sim build/dev/model.toml model` run in Icarus, with the run folder under

@@ -127,7 +127,10 @@ its reset branch, and one without busy, each gave unknown_outputs = 1.
 These figures come from `python3 benches/logic.py` on the real-number model, with the controller that has
 the four-phase handshake and the trim shadow. They are not from a sign-off run: checks = 7764,
 failures = 0, reset_checks = 444, unknown_outputs = 0, in 25.1 s of CPU for the thirteen runs and the
-reset test. The unit test (`python3 -m pytest tests/test_rtl.py`) passed 584 checks.
+reset test. The unit test (`python3 -m pytest tests/test_rtl.py`) passed 584 checks. The logic bench of
+the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone of 94472db, 2026-12-23)
+read the same figures in 22.4 s of CPU, and with tests/faults/logic_mid_trim_bit.patch applied to a copy
+it read failures = 88.
 
 The bench measures these latencies and prints them after the figures. The production tester moves test_en
 on a falling edge or 0.5 ns after one, and the busy-polling tester 0.5 ns after a rising edge, so the two
