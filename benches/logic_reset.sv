@@ -134,6 +134,16 @@ module logic_reset;
     rst_n = 1'b1;
   endtask
 
+  // A reset 30 ns after a falling edge, inputs unknown until it is released three cycles later
+  task automatic reset_unknown();
+    #30;
+    rst_n = 1'b0;
+    unknown_inputs();
+    repeat (3) @(negedge clk);
+    release_reset();
+    repeat (40) @(negedge clk);
+  endtask
+
   initial begin
     int unknown_outputs;
     for (int n = 0; n < OUTPUTS; n++)
@@ -156,22 +166,12 @@ module logic_reset;
 
     // A second reset in the middle of a conversion, inputs unknown again
     repeat (7) @(negedge clk);
-    #30;
-    rst_n = 1'b0;
-    unknown_inputs();
-    repeat (3) @(negedge clk);
-    release_reset();
-    repeat (40) @(negedge clk);
+    reset_unknown();
 
     // A third reset in the middle of a word, with busy high
     test_en = 1'b1;
     repeat (12) @(negedge clk);
-    #30;
-    rst_n = 1'b0;
-    unknown_inputs();
-    repeat (3) @(negedge clk);
-    release_reset();
-    repeat (40) @(negedge clk);
+    reset_unknown();
 
     unknown_outputs = 0;
     for (int n = 0; n < OUTPUTS; n++)

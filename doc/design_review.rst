@@ -258,13 +258,13 @@ The benches that came with the model, the logic's self-checking bench and the fl
 open one stands in signoff/pending with its reason.
 
 - A second and a third rising edge of test_en within one word ran one more word, not two, because
-  sar_logic holds one pending request. The datasheet now says that further edges merge into the held
-  one, and the logic bench checks exactly that. Status: closed by the datasheet, the bench passes.
-- sar_logic has no reset synchroniser, so the release of rst_n must be timed. The datasheet states the
-  window (within 40 ns after a falling clock edge), and the flow times it there. Status: closed by the
-  datasheet.
-- Every register of sar_logic is clocked every cycle; the routed logic draws 85.5 uA against the plan's
-  30 uA, and supply_current_ua is met by 3.8 uA. Status: open (logic_clock_power).
+  sar_logic held one pending request. Status: superseded by the four-phase handshake (DR23, DR37): an
+  edge during a word starts nothing and the word comes back flagged, which the logic bench checks.
+- sar_logic had no reset synchroniser, so the release of rst_n had to be timed. Status: closed, rst_n is
+  now released through two flops and the flow times recovery and removal from the second.
+- Every register of sar_logic was clocked every cycle, and the routed logic drew 85.5 uA against the
+  plan's 30 uA, leaving supply_current_ua 3.8 uA from its limit. Status: closed (DR25), 37.49 uA with the
+  trim masks and clock gates, held by the logic_current row.
 - calib's charge-sharing reference read T about 4% heavy from B9's settling tail, which lowered every
   weight error by about 0.02 LSB. Each element's step now has an 80 ns slot, where T agrees with B0 to
   0.2%. Status: fixed; at tt the P side's MSB 5 weight error rose from 3.577 to 3.597 LSB.

@@ -209,7 +209,7 @@ asynchronous group of reset recovery and removal) at every library, and checks t
 OpenSTA's own worst slack.
 
 The worst setup path starts at drive_hold on the falling edge and fans out through a buffer tree to the
-driver and trim-enable outputs, which it holds off for half a cycle when a test word starts. It reaches
+driver and trim-enable outputs, which it holds off for the cycle around every test word start. It reaches
 smp_trimn[9] 6.7 ns after the edge at ss_n40C_1v60, against the 10 ns output budget. The worst hold path
 ends at err_flag's D input at ff_100C_1v95 (0.167 ns), with the reset removal of a driver register at
 ff_n40C_1v95 1 ps behind it, both left there by the flow's 0.1 ns margin.
