@@ -111,7 +111,7 @@ def charge_sharing_deck(env):
         + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False) + SAMPLER_LOADS)
         + " AVDD 0 sampler",
         "xcomparator TOPP TOPN CMPCLK CMPP CMPN IB AVDD 0 comparator",
-        "xbias IBIAS AREF VCMT IB AVDD 0 bias",
+        "xbias IBIAS AREF VCMT IB TPS TPSL AVDD 0 bias",
         "ccmpp CMPP 0 5f",
         "ccmpn CMPN 0 5f",
         wire_lines(),

@@ -14,7 +14,7 @@ RH1 VDDSRC HALF 1meg
 RH2 HALF 0 1meg
 BTK KELVIN 0 v = temper + 273.15
 
-XBIAS IBIAS refv VCMT IB vsup 0 bias
+XBIAS IBIAS refv VCMT IB vsup vsup vsup 0 bias
 XDUT INP INN CLK OUTP OUTN IB vsup 0 comparator
 
 * Top-plate drive

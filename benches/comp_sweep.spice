@@ -13,7 +13,7 @@ RBS IBIAS 0 1meg
 RH1 VDDSRC HALF 1meg
 RH2 HALF 0 1meg
 
-XBIAS IBIAS refv VCMT IB vsup 0 bias
+XBIAS IBIAS refv VCMT IB vsup vsup vsup 0 bias
 XDUT INP INN CLK OUTP OUTN IB vsup 0 comparator
 
 * Top-plate drive, as in the comp bench: -0.9 V, then +amp

@@ -149,7 +149,7 @@ def array_deck(env):
         + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False) + SAMPLER_LOADS)
         + " AVDD 0 sampler",
         "xcomparator TOPP TOPN CMPCLK CMPP CMPN IB AVDD 0 comparator",
-        "xbias IBIAS AREF VCMT IB AVDD 0 bias",
+        "xbias IBIAS AREF VCMT IB TPS TPSL AVDD 0 bias",
         "ccmpp CMPP 0 5f",
         "ccmpn CMPN 0 5f",
         *wire_lines(),
@@ -211,7 +211,7 @@ def comparator_lines(env, drive):
         "rbs IBIAS 0 1meg",
         "rh1 VDDSRC HALF 1meg",
         "rh2 HALF 0 1meg",
-        "xbias IBIAS refv VCMT IB vsup 0 bias",
+        "xbias IBIAS refv VCMT IB vsup vsup vsup 0 bias",
         "xdut INP INN CLK OUTP OUTN IB vsup 0 comparator",
         drive,
         "bp DRVP 0 v = v(VCMT) + 0.5*v(VDIFF)",
@@ -388,9 +388,9 @@ def sampler_deck(env):
         "xsampler VINP VINN VCMT TPS TPSL SMP " + " ".join(enables)
         + " TOPP TOPN LSBP LSBN " + " ".join(plates("P", False) + plates("N", False) + SAMPLER_LOADS)
         + " AVDD 0 sampler",
-        "xrefdrv AREF 0 " + " ".join(gates) + " " + " ".join(plates("P") + plates("N")) + " refdrv",
+        "xrefdrv AREF AVDD 0 " + " ".join(gates) + " " + " ".join(plates("P") + plates("N")) + " refdrv",
         "xcomparator TOPP TOPN CMPCLK CMPP CMPN IB AVDD 0 comparator",
-        "xbias IBIAS AREF VCMT IB AVDD 0 bias",
+        "xbias IBIAS AREF VCMT IB TPS TPSL AVDD 0 bias",
         "ccmpp CMPP 0 5f",
         "ccmpn CMPN 0 5f",
         *wire_lines(),

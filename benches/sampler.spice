@@ -57,7 +57,7 @@ XDAC topp topn lsbp lsbn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt ph pr5_0 pr5
 + pr9_1 pr9_2 pr9_3 pr9_4 pr9_5 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nh nr5_0 nr5_1 nr5_2
 + nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3
 + nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 0 cdac
-XDRV refv 0 u10 u10 u00 u00 u10 u00 u10 u10 u00 u11 u00 hi u00 hi hi hi hi hi u10 hi hi hi hi hi u10
+XDRV refv vsup 0 u10 u10 u00 u00 u10 u00 u10 u10 u00 u11 u00 hi u00 hi hi hi hi hi u10 hi hi hi hi hi u10
 + hi hi hi hi hi u00 hi hi hi hi hi u11 hi d10 d10 d00 d00 d10 d00 d10 d10 d00 d11 d00 hi d00 hi hi
 + hi hi hi d10 hi hi hi hi hi d10 hi hi hi hi hi d00 hi hi hi hi hi d11 hi u01 u01 u11 u11 u01 u11
 + u01 u01 u11 u00 u00 hi u11 hi hi hi hi hi u01 hi hi hi hi hi u01 hi hi hi hi hi u11 hi hi hi hi hi

@@ -134,7 +134,7 @@ XDAC topp topn lsbp lsbn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt ph pr5_0 pr5
 + pr9_1 pr9_2 pr9_3 pr9_4 pr9_5 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nh nr5_0 nr5_1 nr5_2
 + nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3
 + nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 0 cdac
-XDRV refv 0 upb0 upb1 upb2 upb3 upb4 upb5 upb6 upb7 upb8 upb9 upt hi upb5 upb5 upb5 upb5 upb5 upb6
+XDRV refv vsup 0 upb0 upb1 upb2 upb3 upb4 upb5 upb6 upb7 upb8 upb9 upt hi upb5 upb5 upb5 upb5 upb5 upb6
 + upb6 upb6 upb6 upb6 upb7 upb7 upb7 upb7 upb7 upb8 upb8 upb8 upb8 upb8 upb9 upb9 upb9 upb9 upb9 hi
 + dpb0 dpb1 dpb2 dpb3 dpb4 dpb5 dpb6 dpb7 dpb8 dpb9 dpt hi dpb5 dpb5 dpb5 dpb5 dpb5 dpb6 dpb6 dpb6
 + dpb6 dpb6 dpb7 dpb7 dpb7 dpb7 dpb7 dpb8 dpb8 dpb8 dpb8 dpb8 dpb9 dpb9 dpb9 dpb9 dpb9 hi unb0 unb1

@@ -86,7 +86,7 @@ xsampler VINP VINN VCMT TPS TPSL SMP
 + AVDD VSS sampler
 
 * reference drivers
-xrefdrv AREF VSS
+xrefdrv AREF AVDD VSS
 {wrap(gates("U", "P") + gates("D", "P") + gates("U", "N") + gates("D", "N"))}
 {wrap(all_plates)}
 + refdrv
@@ -95,7 +95,7 @@ xrefdrv AREF VSS
 xcomparator TOPP TOPN CMPCLK CMPP CMPN IB AVDD VSS comparator
 
 * bias and common-mode reference
-xbias IBIAS AREF VCMT IB AVDD VSS bias
+xbias IBIAS AREF VCMT IB TPS TPSL AVDD VSS bias
 
 * wire estimates between blocks
 {wires}

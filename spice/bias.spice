@@ -1,6 +1,6 @@
 * bias: preamplifier tail gate and VCMT reference
 
-.subckt bias IBIAS VREF VCMT IB VDD VSS
+.subckt bias IBIAS VREF VCMT IB TPS TPSL VDD VSS
 
 * IBIAS diode, two mirror units
 XMD1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the comparator tail, 5 uA each

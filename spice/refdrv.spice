@@ -1,6 +1,6 @@
 * refdrv: split-gate reference drivers on every bottom plate
 
-.subckt refdrv VREF VSS
+.subckt refdrv VREF VDD VSS
 + UPB0 UPB1 UPB2 UPB3 UPB4 UPB5 UPB6 UPB7 UPB8 UPB9 UPT UPH UPR5_0 UPR5_1 UPR5_2 UPR5_3 UPR5_4
 + UPR6_0 UPR6_1 UPR6_2 UPR6_3 UPR6_4 UPR7_0 UPR7_1 UPR7_2 UPR7_3 UPR7_4 UPR8_0 UPR8_1 UPR8_2 UPR8_3
 + UPR8_4 UPR9_0 UPR9_1 UPR9_2 UPR9_3 UPR9_4 UPR9_5
