@@ -23,7 +23,7 @@ CONVERSIONS = 7
 INPUTS = [0.0, 0.22, -0.22, 0.66, -0.66, 1.1, -1.1]
 INPUT_CM = 0.6
 SOURCE_OHMS = 500
-IBIAS_AMPS = 10e-6
+IBIAS_AMPS = 7e-6
 # B9's step leaves a settling tail on the top plates that T, the next element, read as 4% of its own weight
 # with 40 ns slots; at 80 ns T agrees with B0 to 0.2%
 STEP_SLOT_NS = 80.0
@@ -119,7 +119,9 @@ def charge_sharing_deck(env):
         "set num_threads=1",
         f"tran 0.5n {stop}n",
         "let vdiff = v(TOPP) - v(TOPN)",
-        "meas tran vcmt_settled find v(VCMT) at=390n",
+        "meas tran vcmt_settled find v(VCMT) at=199n",
+        "meas tran vdd_rest find i(vdd) at=150n",
+        "meas tran vref_rest find i(vref) at=150n",
         *measures,
         ".endc",
         ".end",
@@ -213,7 +215,8 @@ def converter_deck(env, vvp, meas_cycle):
         "save i(vdd) i(vref) v(xcore.vcmt)",
         f"tran 1n {stop:.1f}n 0 {MAX_STEP_NS}n",
         "let supply = -i(vdd) - i(vref)",
-        "wrdata waveforms.txt supply v(xcore.vcmt)",
+        "let supply_vref = -i(vref)",
+        "wrdata waveforms.txt supply v(xcore.vcmt) supply_vref",
         ".endc",
         ".end",
     ]
@@ -270,6 +273,8 @@ def main(argv=None):
     cs_text = run_ngspice(cs_deck, work / "charge_sharing.log", timeout_s=1200)
     weights = measure.parse_steps(cs_text, vstep=STEP_VOLTS)
     vcmt_settled = measure.parse_named(cs_text, "vcmt_settled")
+    vdd_rest = -measure.parse_named(cs_text, "vdd_rest")
+    vref_rest = -measure.parse_named(cs_text, "vref_rest")
 
     records = run_converter(env, work, args.words)
     trims = records["trims"]
@@ -280,11 +285,12 @@ def main(argv=None):
     dc_error, offset, errors = measure.dc_code_error(pairs, env["vref"])
 
     # supply over seven whole slots from the first sampling instant after the restart
-    rows = measure.read_columns(work / "waveforms.txt", 2)
+    rows = measure.read_columns(work / "waveforms.txt", 3)
     times = [row[0] for row in rows]
     window_start = records["codes"][0]["t_sample_ns"] * 1e-9
     window_stop = window_start + CONVERSIONS * SLOT_CYCLES * CYCLE_NS * 1e-9
     supply = measure.average_current(times, [row[1] for row in rows], window_start, window_stop)
+    supply_vref = measure.average_current(times, [row[5] for row in rows], window_start, window_stop)
 
     # VCMT at every sampling instant after boot, test frames and conversions both
     instants = [t_ns * 1e-9 for t_ns in records["samples"]]
@@ -311,6 +317,10 @@ def main(argv=None):
     for volts, code, error in zip(INPUTS[1:], [c["code"] for c in records["codes"][1:]], errors):
         print(f"# input {volts:+.2f} V: code {code}, error {error:+.3f} LSB")
     print(f"# worst test word: side {worst_word[0]}, MSB {worst_word[1]}")
+    print(f"# supply over the conversions: {(supply - supply_vref) * 1e6:.3f} uA from VDD, "
+          f"{supply_vref * 1e6:.3f} uA from VREF, {IBIAS_AMPS * 1e6:.0f} uA of IBIAS")
+    print(f"# at rest in a reset: {vdd_rest * 1e6:.3f} uA from VDD (the bias diode's IBIAS and the "
+          f"preamplifier's tail), {vref_rest * 1e6:.3f} uA from VREF (VCMT leg and string)")
     print(f"# VCMT settled at {vcmt_settled:.4f} V, worst at {vcmt_where * 1e9:.0f} ns "
           f"of {len(instants)} sampling instants")
 

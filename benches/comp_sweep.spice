@@ -8,7 +8,7 @@ VDDS VDDSRC 0 {vdd}
 RDDS VDDSRC vsup 1
 VREFS VREFSRC 0 {vref}
 RREFS VREFSRC refv 10
-IBS IBIAS 0 10u
+IBS IBIAS 0 7u
 RBS IBIAS 0 1meg
 RH1 VDDSRC HALF 1meg
 RH2 HALF 0 1meg

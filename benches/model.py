@@ -22,7 +22,7 @@ from rtl_sources import SIMULATION as RTL  # noqa: E402
 BOLTZMANN = 1.380649e-23
 INPUT_CM = 0.6
 SOURCE_OHMS = 500
-IBIAS_AMPS = 10e-6
+IBIAS_AMPS = 7e-6
 AC_HZ = 1e6
 
 # Tracking levels of one side: denser where the transmission gates are weakest, and mirrored about the
@@ -35,8 +35,8 @@ SMALL_V = 1.2e-3
 OFFSET_RANGE_V = 0.024
 OFFSET_STEPS = 11
 
-# VCMT's deviation at the sampling instants is taken as the vcmt_droop row's limit. It enters the model
-# as a common-mode step, which moves no decision.
+# VCMT's deviation at the sampling instants is a stated step, the vcmt_droop row's limit, and is not
+# simulated here. It enters the model as a common-mode step, which moves no decision.
 VCMT_DEV_V = 5e-3
 
 SAMPLE_HZ = 500e3
@@ -195,7 +195,57 @@ def transfers(env, text):
     return result, check, ktc, capacitance
 
 
+# VCMT
+
+def vcmt_deck(env):
+    """Operating point of the bias block with its low-impedance VCMT leg on."""
+    lines = ["* model bench: VCMT level", *supplies(env),
+             "xbias IBIAS AREF VCMT IB AVDD AVDD AVDD 0 bias",
+             ".control",
+             "set num_threads=1",
+             "op",
+             "let level = v(vcmt)",
+             'echo "vcmt = $&level"',
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vcmt_level(env, work):
+    level = need(values(run_ngspice(work / "vcmt.spice", vcmt_deck(env))), "vcmt")
+    if not 0 < level < env["vref"]:
+        raise BenchError(f"VCMT at {level:.4f} V is outside 0 to VREF")
+    return level
+
+
 # Comparator
+
+COMP_BENCH = ROOT / "benches" / "comp.spice"
+
+
+def comp_bench_section(label):
+    """Lines of the comp bench from the comment label to the next blank line.
+
+    The latch's noise estimate is written once, in the comp bench, and the model runs the same lines.
+    """
+    lines = COMP_BENCH.read_text().splitlines()
+    start = [index for index, line in enumerate(lines) if line.strip() == f"* {label}"]
+    if len(start) != 1:
+        raise BenchError(f"the comp bench has {len(start)} sections labelled {label!r}")
+    section = []
+    for line in lines[start[0]:]:
+        if not line.strip():
+            break
+        section.append(line)
+    return section
+
+
+def comp_bench_tran():
+    steps = [line for line in COMP_BENCH.read_text().splitlines() if line.startswith("tran ")]
+    if len(steps) != 1:
+        raise BenchError("the comp bench does not have exactly one transient")
+    return steps[0]
+
 
 def comparator_lines(env, drive):
     vdd = env["vdd"]
@@ -272,9 +322,10 @@ def comparator_deck(env, threshold, overdrive):
         "vpn POLYIN 0 dc 0 ac 1",
         "xrpa POLYIN POLYMID 0 sky130_fd_pr__res_high_po w=0.69 l=49.8",
         "xrpb POLYMID 0 0 sky130_fd_pr__res_high_po w=0.69 l=49.8",
+        *comp_bench_section("Latch noise probes"),
         ".control",
         "set num_threads=1",
-        "tran 0.05n 520n",
+        comp_bench_tran(),
         "let pdiff = v(xdut.ap) - v(xdut.an)",
         "meas tran tclk1 when v(clk)=v(half) rise=2",
         "meas tran tclk2 when v(clk)=v(half) rise=4",
@@ -298,6 +349,7 @@ def comparator_deck(env, threshold, overdrive):
         'echo "delay_ns = $&delay_ns"',
         "set preamp1 = $&preamp1",
         "set preamp2 = $&preamp2",
+        *comp_bench_section("Latch estimate"),
         "op",
         "let rest = v(xdut.ap) - v(xdut.an)",
         "set rest = $&rest",
@@ -341,11 +393,10 @@ def comparator(env, work):
         raise BenchError("the comparator missed a 4.8 mV decision after a full-scale one")
     if need(found, "poly_noise") <= 0:
         raise BenchError("poly resistors made no noise in .noise")
-    # The latch integrates for well under 1 ns, and its own noise is the charge estimate of the comp
-    # bench, 4kT gamma / ((gm/Id) Cx Vx) with gamma 1.5, gm/Id 5, Cx 20 fF and Vx 0.5 V, referred
-    # through the preamplifier's gain.
-    kelvin = env["temp"] + 273.15
-    latch = math.sqrt(4 * BOLTZMANN * kelvin * 1.5 / (5 * 20e-15 * 0.5)) / need(found, "gain")
+    if need(found, "latch_input_uv") <= 0:
+        raise BenchError("the latch's integration phase gave no positive gm/Id, Vx or Cx")
+    gain = need(found, "gain")
+    latch = 1e-6 * need(found, "latch_input_uv") / gain
     noise = math.hypot(need(found, "preamp_noise"), latch)
     return {
         # a positive offset favours cmp = 1, which the input at the flip point cancels
@@ -353,8 +404,13 @@ def comparator(env, work):
         "noise": noise,
         "delay": delay,
         "memory": max(need(found, "lag1"), need(found, "lag2")),
-        "gain": need(found, "gain"),
+        "gain": gain,
         "overdrive": overdrive,
+        "latch": latch,
+        "latch_typed": 1e-6 * need(found, "latch_typed_uv") / gain,
+        "latch_gm_id": need(found, "latch_gm_id"),
+        "latch_vx": need(found, "latch_vx_v"),
+        "latch_cx": 1e-15 * need(found, "latch_cx_ff"),
     }
 
 
@@ -434,10 +490,10 @@ def tracking(env, text, sampled, weights):
 
 # Model run
 
-def write_params(path, env, weights, comp, ktc, track):
+def write_params(path, env, weights, comp, ktc, track, vcmt):
     lines = [f"# model bench, corner {env['corner']}, seed {env['seed']}",
              f"vref {env['vref']}",
-             "vcm 0.5",
+             f"vcm {vcmt:.6f}",
              f"offset {comp['offset']:.6e}",
              f"noise {comp['noise']:.6e}",
              f"ktc {ktc:.6e}",
@@ -524,9 +580,10 @@ def block_parameters(env, work):
     comp = comparator(env, work)
     deck, sampled = sampler_deck(env)
     track = tracking(env, run_ngspice(work / "sampler.spice", deck), sampled, weights)
+    vcmt = vcmt_level(env, work)
     params = work / "model.params"
-    write_params(params, env, weights, comp, ktc, track)
-    return params, weights, scales, ktc, top_capacitance, comp, track
+    write_params(params, env, weights, comp, ktc, track, vcmt)
+    return params, weights, scales, ktc, top_capacitance, comp, track, vcmt
 
 
 def main(argv=None):
@@ -542,7 +599,7 @@ def main(argv=None):
     env = environment()
     work = env["dir"]
 
-    params, weights, scales, ktc, top_capacitance, comp, track = block_parameters(env, work)
+    params, weights, scales, ktc, top_capacitance, comp, track, vcmt = block_parameters(env, work)
     blocks_cpu = cpu_seconds()
     words, rereads, offset_before = run_model(env, work, params, args.ramp_hits, args.sine_points,
                                               args.simulator)
@@ -570,6 +627,8 @@ def main(argv=None):
                                               + measure.full_weight(named, trims, "N")) / 2
     print(f"offset_mv = {comp['offset'] * 1e3:.4f}")
     print(f"noise_mv = {comp['noise'] * 1e3:.4f}")
+    print(f"latch_noise_mv = {comp['latch'] * 1e3:.4f}")
+    print(f"latch_typed_mv = {comp['latch_typed'] * 1e3:.4f}")
     print(f"ktc_mv = {ktc * 1e3:.4f}")
     print(f"memory_mv = {comp['memory'] * 1e3:.5f}")
     print(f"delay_ns = {comp['delay']:.4f}")
@@ -594,6 +653,10 @@ def main(argv=None):
             print(f"# trim at an end code: {side}{msb} = {trim}")
     print(f"# worst DNL at code {lin['dnl_code']}, worst INL at the transition into code {lin['inl_code']}, "
           f"{lin['hits_per_code']:.1f} hits a code")
+    print(f"# latch estimate from the comparator's transient: gm/Id {comp['latch_gm_id']:.2f}, Vx "
+          f"{comp['latch_vx']:.3f} V, Cx {comp['latch_cx'] * 1e15:.1f} fF, against gm/Id 5, Vx 0.5 V and Cx 20 fF typed")
+    print(f"# VCMT {vcmt:.4f} V from the bias block's operating point; vcmt_dev is a stated {VCMT_DEV_V * 1e3:.0f} mV "
+          f"step, not simulated")
     print(f"# top plates {top_capacitance * 1e12:.3f} pF a side from the AC impedance; reciprocity scale "
           f"P {scales['P']:.5f}, N {scales['N']:.5f}; preamplifier gain {comp['gain']:.2f}")
     if comp["overdrive"] > SMALL_V:

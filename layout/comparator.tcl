@@ -307,7 +307,7 @@ proc track_y {channel net {x 0}} {
 # Quad rows sit on the loads; AN and AP reach the latch over the quad
 set quad_y2 15.2
 set quad_y1 [expr {$quad_y2 + 13.6}]
-set res_x 31.3
+set res_x 27.025
 set res_y 2.0
 set y_an [expr {$quad_y1 + 8.6 + 1.0}]
 set y_ap [expr {$y_an + 0.6}]
@@ -512,14 +512,16 @@ foreach net {INP INN} offset {7.1 7.7} {
 }
 
 # Preamplifier loads, matched and side by side, with the outputs at the quad end
+# The contacts sit 1 um beyond each end of the body, and the two bars 0.83 um apart
 set cell comparator_loads
-device $cell res_high_po_0p69 {l 49.8 nx 2 guard 1 viagl 100 viagr 100}
+set load_length 41.25
+device $cell res_high_po_0p35 [list l $load_length nx 2 guard 1 viagl 100 viagr 100]
 place $cell $res_x $res_y 90
-set end_right [expr {$res_x + 25.9}]
-set end_left [expr {$res_x - 25.9}]
-foreach net {AN AP} y [list [expr {$res_y - 0.585}] [expr {$res_y + 0.585}]] {
+set end_right [expr {$res_x + $load_length / 2.0 + 1.0}]
+set end_left [expr {$res_x - $load_length / 2.0 - 1.0}]
+foreach net {AN AP} y [list [expr {$res_y - 0.415}] [expr {$res_y + 0.415}]] {
     via1 $end_right $y
-    hwire m2 $y [expr {$xr($net) - 0.2}] [expr {$end_right + 0.2}] 0.34
+    hwire m2 $y [expr {$end_right - 0.2}] [expr {$xr($net) + 0.2}] 0.34
     via2 $xr($net) $y
     vwire m3 $xr($net) [expr {$y - 0.2}] [expr {$quad_y1 + ($net eq "AN" ? 5.2 : 3.2)}] 0.34
 }

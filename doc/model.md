@@ -92,15 +92,15 @@ decision in the model, and it is carried so that the parameter file records it.
 | Key | Values | Meaning | Source in the model bench |
 |---|---|---|---|
 | vref | V | reference | the corner's vref |
-| vcm | V | VCMT, settled | 0.5 V, the bias block's 5/12 VREF |
+| vcm | V | VCMT, settled | operating point of the bias block with its VCMT leg on |
 | hp, hn | index, ratio | differential transfer from element `index` (0..37) of that side to TOPP - TOPN | AC analysis of the array deck |
 | offset | V | input-referred offset, positive favours cmp = 1 | binary search on the comparator deck |
-| noise | V rms | input-referred noise, fresh at every decision | .noise of the preamplifier and the latch estimate |
+| noise | V rms | input-referred noise, fresh at every decision | .noise of the preamplifier and the comp bench's latch estimate from the transient |
 | ktc | V rms | sampled noise on each top plate | the top plates' AC impedance (kT/C) |
 | memory | V | input-referred shift towards the previous decision | preamplifier residue 62.5 ns after a full-scale decision |
 | delay | ns | decision time | comparator transient, 1.2 mV after 0.9 V of the other sign |
 | roncp, roncn | level V, tau ns | tracking lag against input level, several lines | AC lag of the sampled plates at 17 levels |
-| vcmt_dev | V | VCMT's deviation at a sampling instant | stated estimate, 5 mV |
+| vcmt_dev | V | VCMT's deviation at a sampling instant | stated step, 5 mV, not simulated |
 
 Every hp and hn, vref and vcm must be given. The other keys default to 0, and with no roncp or roncn
 lines the plates follow the input at once. With binary transfers and the other keys at 0 the model is an
@@ -138,8 +138,15 @@ slower of the two decisions. `memory` is the larger of the two preamplifier resi
 referred to the input by the preamplifier's gain (AC at 100 kHz), signed so that a residue towards the
 last decision is positive. `noise` is the preamplifier's output noise from .noise (sparse solver),
 integrated from 1 kHz to 20 GHz and referred by the same gain, added in power to the latch's
-integration-phase charge estimate 4kT gamma / ((gm/Id) Cx Vx), as in the comp bench. The deck checks
-that its poly resistors make noise in .noise.
+integration-phase estimate 4kT gamma / ((gm/Id) Cx Vx) referred by that gain. The estimate is written
+once, in the comp bench: the model bench copies the comp bench's "Latch noise probes" and "Latch
+estimate" sections and its transient line (10 ps step) into this deck, so gm/Id and Vx come from this
+deck's own two small decisions and Cx from the latch nodes of the extracted comparator, at the run's
+corner, temperature and sample. "Comparator and bias" describes the estimate under Testbench. The
+bench prints the term as latch_noise_mv, the term with the first estimate's typed gm/Id = 5, Cx = 20 fF
+and Vx = 0.5 V as latch_typed_mv, and the latch's gm/Id, Vx and Cx in a comment line. The deck checks
+that its poly resistors make noise in .noise, and the bench stops if the latch gives no positive gm/Id,
+Vx or Cx.
 
 **Sampler.** The deck holds the array, sampler, drivers, comparator and bias in their tracking state:
 TPS, TPSL and SMP high, the mid-code trims enabled, every sampled plate's driver off, and H and the
@@ -149,12 +156,15 @@ AC analysis at 1 MHz gives each sampled plate's lag, Im(v_source / v_plate) / om
 mean of its plates' lags weighted by their transfers, which is the lag of the charge it samples. The
 levels are mirrored about 0.6 V, so both sides get the dense points.
 
-**VCMT.** The deviation is not simulated. The model takes 5 mV, the vcmt_droop row's limit, because it
-is a common-mode step and no figure of the model depends on it.
+**VCMT.** The level `vcm` is the operating point of the bias block alone, with IBIAS at 7 uA and TPS
+and TPSL tied to the supply so that the low-impedance leg sets it (0.5007 V at ff_hot, 0.4993 V at ss_cold, in
+`signoff sim signoff/ciel_probe.toml model --corner CORNER --samples 0` runs of 2026-12-23). The deviation is not
+simulated. The model takes a stated step of 5 mV, the vcmt_droop row's limit, because it is a
+common-mode step and no figure of the model depends on it, and the bench's log says so.
 
-The block simulations take 14 to 22 s of CPU a run. Timed one deck at a time at tt, the array took
+The block simulations took 14 to 22 s of CPU a run. Timed one deck at a time at tt, the array took
 3.4 s, the offset search 2.8 s, the comparator's decisions and noise 5.0 s and the sampler's 17 levels
-11.0 s.
+11.0 s. With the comparator's step held to 10 ps they took 41.8 s at ff_hot.
 
 ## Check of the transfers against charge sharing
 

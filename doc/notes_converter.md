@@ -17,3 +17,6 @@ cause and fix.
 | The first conversion after a reset or a word sampled VCMT before it had recovered | The trims' switches close at the first edge after reset, and a word leaves the top plates away from VCMT, and both draw charge from the decoupling | That slot tracks for eight cycles instead of three. calib prints vcmt_dev_mv over every sampling instant after boot, test frames included |
 | A small plate held at ground fell up to 0.38 V below ground at a crossing of the ranges (sampler_wells bench, `make crossings`) | Its met2 track on the drawn array runs beside other elements' tracks, and its minimum-width driver could not hold it | Elements of a unit or less have 0.84 um drivers, and R9_5's NMOS is 2 um (see the sampler notes) |
 | calib's charge-sharing weight of T read 4% above B0's, and every weight error about 0.02 LSB low (found by the model's one-time check of its AC weights) | T's step came 19 ns after B9 stepped back to 0, and B9's settling tail on the top plates was still there | Each element's step has an 80 ns slot. T then reads within 0.2% of B0, and H reads 0.548 of B0 at either slot length, which is its drawn size with the fringe of a half-length plate |
+| With the VCMT leg switched, calib's vcmt_dev_mv read 6.2 mV at tt and up to 9.5 mV on the mismatch samples | The settled value was read at 390 ns of the charge-sharing deck, after TPS had fallen, so it was the level after the leg turned off rather than the level that the resets set | The settled value is read at 199 ns, with TPS high and the leg on, which is the level every sampling instant sees |
+| VCMT stepped by up to 14 mV (ss_cold) each time the leg turned off, in a scratch deck of the bias block alone with a 375 ns TPS pulse every 2 us | The leg's PMOS at VREF took its gate from a slow long-channel inverter and turned off several ns before the NMOS at ground, which meanwhile pulled VCMT down at 38 uA | Both switches sit at the tap and share one gate |
+| The leg's level sat up to 7.5 mV below the string's at ss_cold (same scratch deck, operating points), and with a 64 um PMOS the leg's turn-off still stepped VCMT by 3.5 mV at ff_hot | A PMOS at VREF has only 1.2 V of gate drive and about 0.8 kohm at ss_cold; widening it fixed the ratio but its drain junction and channel charge, about 40 fC, landed on VCMT when the leg floated | Two NMOS switches at the tap, 4 and 5.6 um, whose sources sit near VCMT, so their resistances track and the 5 to 7 ratio holds; the off leg's ends rest at VREF and ground. The level is within 1.1 mV of the string's and the turn-off step within 1.5 mV at the three corners |
