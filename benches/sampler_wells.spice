@@ -1,6 +1,8 @@
 sampler well switching through three conversions
 
 * supplies and references
+* VCMT comes through 73 kohm and 10 pF, softer than the bias block's leg (7.6 kohm while TPS or TPSL
+* is high).
 VDD vsup 0 {vdd}
 VREFS refs 0 {vref}
 RREF refs refv 2
@@ -8,10 +10,10 @@ VCMS cms 0 0.5
 RCM cms vcmt 73k
 CCM vcmt 0 10p
 
-* inputs through 500 ohm: 0.05, 0.6 and 1.15 V on the P side, one conversion each
+* inputs through 500 ohm at full scale: 0, 0.6 and 1.2 V on the P side, one conversion each
 * Each level changes in mid-conversion of the frame before, while the wells sit at the rails.
-VIP vinps 0 PWL(0n 0.05 1020n 0.05 1040n 0.6 3020n 0.6 3040n 1.15)
-VIN vinns 0 PWL(0n 1.15 1020n 1.15 1040n 0.6 3020n 0.6 3040n 0.05)
+VIP vinps 0 PWL(0n 0 1020n 0 1040n 0.6 3020n 0.6 3040n 1.2)
+VIN vinns 0 PWL(0n 1.2 1020n 1.2 1040n 0.6 3020n 0.6 3040n 0)
 RIP vinps vinp 500
 RIN vinns vinn 500
 
@@ -168,29 +170,30 @@ set num_threads=1
 
 save vinp vinn vinps vinns tps vsup topp topn lsbp lsbn
 save xsmp.nwellp xsmp.pwellp xsmp.nwelln xsmp.pwelln
-save pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt pr5_0 pr5_1 pr5_2 pr5_3 pr5_4 pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0 pr9_1 pr9_2 pr9_3 pr9_4 pr9_5
-save nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5
+save pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt ph pr5_0 pr5_1 pr5_2 pr5_3 pr5_4 pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0 pr9_1 pr9_2 pr9_3 pr9_4 pr9_5
+save nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nh nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5
 save @m.xsmp.xwlpntn.msky130_fd_pr__nfet_01v8[id] @m.xsmp.xwlpntp.msky130_fd_pr__pfet_01v8[id]
 save @m.xsmp.xwlpptn.msky130_fd_pr__nfet_01v8[id] @m.xsmp.xwlpptp.msky130_fd_pr__pfet_01v8[id]
 save @m.xsmp.xwlnntn.msky130_fd_pr__nfet_01v8[id] @m.xsmp.xwlnntp.msky130_fd_pr__pfet_01v8[id]
 save @m.xsmp.xwlnptn.msky130_fd_pr__nfet_01v8[id] @m.xsmp.xwlnptp.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 5770n 0 1n
 
-* largest forward bias of any well junction over the run
-* n+ in the isolated p-wells: inputs, bit plates and the n-well switch
+* largest forward bias of any junction over the run, and where
 let worst = -10
+set where = none
+* n+ in the isolated p-wells: inputs, bit plates and the n-well switch
 foreach node vinp pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt xsmp.nwellp
   let bias = vecmax(v(xsmp.pwellp) - v($node))
   if bias > worst
     let worst = bias
-    echo "# worst so far: $node n+ in p-well P, $&bias V"
+    set where = "$node n+ in p-well P"
   end
 end
 foreach node vinn nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt xsmp.nwelln
   let bias = vecmax(v(xsmp.pwelln) - v($node))
   if bias > worst
     let worst = bias
-    echo "# worst so far: $node n+ in p-well N, $&bias V"
+    set where = "$node n+ in p-well N"
   end
 end
 * p+ in the switched n-wells: inputs, bit and trim plates and the p-well switch
@@ -198,22 +201,30 @@ foreach node vinp pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt pr5_0 pr5_1 pr5_2 p
   let bias = vecmax(v($node) - v(xsmp.nwellp))
   if bias > worst
     let worst = bias
-    echo "# worst so far: $node p+ in n-well P, $&bias V"
+    set where = "$node p+ in n-well P"
   end
 end
 foreach node vinn nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 xsmp.pwelln
   let bias = vecmax(v($node) - v(xsmp.nwelln))
   if bias > worst
     let worst = bias
-    echo "# worst so far: $node p+ in n-well N, $&bias V"
+    set where = "$node p+ in n-well N"
   end
 end
-* trim NMOS in the grounded p-well, and the well reset switches
-foreach node vinp vinn pr5_0 pr5_1 pr5_2 pr5_3 pr5_4 pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0 pr9_1 pr9_2 pr9_3 pr9_4 pr9_5 nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 xsmp.pwellp xsmp.pwelln
+* n+ at ground: trim switches, every driver NMOS and the well switches
+foreach node vinp vinn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt pr5_0 pr5_1 pr5_2 pr5_3 pr5_4 pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0 pr9_1 pr9_2 pr9_3 pr9_4 pr9_5 ph nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 nh xsmp.pwellp xsmp.pwelln
   let bias = vecmax(-v($node))
   if bias > worst
     let worst = bias
-    echo "# worst so far: $node n+ in grounded p-well, $&bias V"
+    set where = "$node n+ in grounded p-well"
+  end
+end
+* p+ in the drivers' n-well at VDD: every plate
+foreach node pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pt pr5_0 pr5_1 pr5_2 pr5_3 pr5_4 pr6_0 pr6_1 pr6_2 pr6_3 pr6_4 pr7_0 pr7_1 pr7_2 pr7_3 pr7_4 pr8_0 pr8_1 pr8_2 pr8_3 pr8_4 pr9_0 pr9_1 pr9_2 pr9_3 pr9_4 pr9_5 ph nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nt nr5_0 nr5_1 nr5_2 nr5_3 nr5_4 nr6_0 nr6_1 nr6_2 nr6_3 nr6_4 nr7_0 nr7_1 nr7_2 nr7_3 nr7_4 nr8_0 nr8_1 nr8_2 nr8_3 nr8_4 nr9_0 nr9_1 nr9_2 nr9_3 nr9_4 nr9_5 nh
+  let bias = vecmax(v($node) - v(vsup))
+  if bias > worst
+    let worst = bias
+    set where = "$node p+ in n-well at VDD"
   end
 end
 * wells to the deep n-well, to the substrate and to the VDD n-well of the reset PMOS
@@ -221,15 +232,36 @@ foreach node xsmp.pwellp xsmp.pwelln xsmp.nwellp xsmp.nwelln
   let bias = vecmax(v($node) - v(vsup))
   if bias > worst
     let worst = bias
-    echo "# worst so far: $node above VDD, $&bias V"
+    set where = "$node above VDD"
   end
   let bias = vecmax(-v($node))
   if bias > worst
     let worst = bias
-    echo "# worst so far: $node below ground, $&bias V"
+    set where = "$node below ground"
   end
 end
+let rest_mv = 1000*worst
+echo "# worst junction off the top and LSB nodes: $where, $&rest_mv mV"
+let low_topp = vecmin(v(topp))
+let low_topn = vecmin(v(topn))
+let low_lsbp = vecmin(v(lsbp))
+let low_lsbn = vecmin(v(lsbn))
+echo "# lowest V: TOPP $&low_topp, TOPN $&low_topn, LSBP $&low_lsbp, LSBN $&low_lsbn"
+* n+ of the reset switches on the top and LSB nodes
+foreach node topp topn lsbp lsbn
+  let bias = vecmax(-v($node))
+  if bias > worst
+    let worst = bias
+    set where = "$node n+ of its reset switch"
+  end
+end
+let tend = time[length(time) - 1]
+if tend < 5769n
+  let worst = 10
+  set where = "the transient stopped early"
+end
 let well_forward_mv = 1000*worst
+echo "# worst junction: $where"
 echo "well_forward_mv = $&well_forward_mv"
 
 * charge through the well switches from the input, cycle 0 to the sampling instant of each frame
