@@ -8,7 +8,7 @@ RTL := rtl/clock_gate.sv rtl/sar_logic.sv
 CALIB_TOP := benches/calib_top.sv
 TESTER := benches/tester.sv
 
-.PHONY: all netlists rtl layout test signoff check demo sampler-corners crossings logic-cases flow clean
+.PHONY: all netlists rtl layout test signoff check demo sampler-corners crossings overrange logic-cases flow clean
 
 all: netlists rtl layout
 
@@ -95,6 +95,20 @@ crossings: all
 	signoff sim crossings/crossings.toml calib --corner $(CROSSING_CALIB) --out $(BUILD)/crossings/calib \
 	  > $(BUILD)/crossings/calib.log 2>&1 || echo "failed: calib $(CROSSING_CALIB)"
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings
+
+# the converter through inputs outside its range, and the trims loaded after reset, outside CI
+# (doc/notes_overrange.md): calib at each corner for its trims, then two transients side by side
+OVERRANGE_CORNERS ?= ss_cold tt ff_hot
+
+overrange: all
+	mkdir -p $(BUILD)/overrange
+	status=0; for corner in $(OVERRANGE_CORNERS); do \
+	  signoff sim $(CONFIG) calib --corner $$corner --samples 0 --out $(BUILD)/overrange/$$corner/calib \
+	    > $(BUILD)/overrange/$$corner.calib.log 2>&1 || { echo "failed: calib $$corner"; status=1; continue; }; \
+	  $(PYTHON) benches/overrange_run.py --calib $(BUILD)/overrange/$$corner/calib --corner $$corner \
+	    --out $(BUILD)/overrange/$$corner > $(BUILD)/overrange/$$corner.log 2>&1 || status=1; \
+	  cat $(BUILD)/overrange/$$corner.log; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
