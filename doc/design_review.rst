@@ -276,8 +276,8 @@ Findings of the review of the whole converter
 
 The converter with the array and the comparator drawn, its model, logic, flow and datasheet were read as
 a design review reads them, with short runs on cases that the rows do not use. A second reading of the
-plan's section on the product core found DR35 to DR39. The rows of the analog margins and of the drawn
-leaves are open and are taken up next, in that order. Status is that of the sign-off run named in the
+plan's section on the product core found DR35 to DR39. The rows of the drawn leaves are open and are
+taken up next. Status is that of the sign-off run named in the
 README's results table.
 
 .. list-table::
@@ -315,28 +315,35 @@ README's results table.
      - supply goal 3.8 uA from its limit
      - Logic: a trim element's gates follow its MSB's through a mask, and the registers that hold state
        sit behind the library's clock gate (186 registers, 95 of them clocked every cycle,
-       against 318). Analog: open, next issue.
-     - supply_logic and the goal from CI. Status: the logic part
-       met, logic_current (40 uA) reads 37.49 uA. The goal stands at 148.2 uA
-       (110.7 analog and 37.5 logic) of 200.
+       against 318). Analog: the preamplifier's tail at 26.7 uA from a 7 uA IBIAS into two diode units
+       (42 kohm loads for the gain), and VCMT from a 1 uA string with a 7.6 kohm leg switched on with
+       TPS or TPSL, about 8 uA on average.
+     - supply_logic, the goal, and the project's rows logic_current (40 uA) and analog_current (65 uA
+       at tt). Status: met, analog_current reads @A1@ uA at tt and logic_current 37.49 uA, so supply_current_ua is @A2@ uA of 200.
    * - DR26
      - The drivers' PMOS n-wells sit at VREF, so an input above VREF + 0.5 V pushes current into the
        shared reference (0.78 mA at ff_hot with VINP at VDD + 0.3 V).
      - overrange corrupts the shared reference
-     - PMOS wells at VDD, the absolute input range in the datasheet.
-     - Open, next issue.
+     - PMOS wells at VDD, each driver's PMOS two in series with the middle node grounded while off,
+       because a plate above VDD otherwise leaks through the off PMOS into VREF. The absolute input
+       range and the source impedance in the datasheet.
+     - The overrange bench's rows at every corner, and the converter's overrange run (make overrange,
+       doc/notes_overrange.md). Status: overrange_vref_current met (at most @O1@ uA over the corners). overrange_forward is open and on signoff/pending (@O2@ mV at worst): an input above VDD takes its side's top node below ground through the conversion. The converter's run is in its note.
    * - DR27
      - sampler_well_forward reads 265 mV at 0.05 and 1.15 V but 293.3 mV at ss_hot_low at full scale,
        and the LSB nodes are not read.
      - 7 mV of margin on a row
-     - The small drivers released so that no plate floats while its TG turns on, and the row's bench
-       at full scale.
-     - Open, next issue.
+     - The cause was the trims' switches, which turned on ahead of the bit switches and pulled the LSB
+       node down while the small plates floated. Each enabled trim's switch now follows SMPH and SMPL
+       through pass gates. The row's bench runs at full scale and reads the top and LSB nodes.
+     - sampler_wells at 0, 0.6 and 1.2 V at every corner. Status: met, sampler_well_forward reads @W1@ mV at worst (@W2@).
    * - DR28
      - The latch term of comp_noise rests on typed constants, and so does the model's VCMT level.
      - a row rests on typed constants
-     - Cx from the extracted latch, gm/Id and Vx from the transient, VCMT from the bias.
-     - Open, next issue.
+     - Cx from the extracted latch nodes (a current injected with CLK low), gm/Id and Vx from the
+       integration phase of the comp bench's own transient, written once in the comp bench and used by
+       the model, which also reads VCMT from the bias block's operating point. Both estimates are printed.
+     - comp_noise and model_sndr. Status: met, comp_noise reads @N1@ mV at worst (ff_hot, 125 C) on the simulated estimate. model_sndr is met; the stretch row reads @N2@ dB at ff_hot, under its 60 dB (see DR38).
    * - DR29
      - The drawn array's top plates and LSB nodes have no exit that crosses no LSB wire or collector.
      - the drawn array cannot be wired
@@ -385,9 +392,10 @@ README's results table.
      - A 5 uA VCMT string keeps 75% of a kick after 375 ns of tracking, and trims loaded after reset's
        release or a one-sided overshoot leave VCMT off at the next sampling instant.
      - VCMT row and the conversions after a kick
-     - A change of the trim shadow restarts eight cycles of tracking, as a reset does (done here). The
-       switched low-impedance leg and the overshoot and trim-load runs: open, next issue.
-     - The logic bench's trims run. vcmt_droop. Status: the shadow part met; the rest open, next issue.
+     - A change of the trim shadow restarts eight cycles of tracking, as a reset does. A 1 uA string holds
+       VCMT, and a 7.6 kohm leg switched at its tap by two NMOS is on while TPS or TPSL is high. The
+       overshoot and trim-load runs are in doc/notes_overrange.md.
+     - The logic bench's trims run, vcmt_droop, make overrange. Status: vcmt_droop met, @V1@ mV at worst (@V2@). With the 42 kohm comparator extracted, VCMT at each sampling instant moves with the differential input (up to 3.4 mV at tt for ±1.1 V); the cause is not isolated (converter notes).
    * - DR37
      - With a two-clock low rule a tester polling busy took MSB k-1's word as MSB k's first.
      - a stale word read as a new one
@@ -398,8 +406,10 @@ README's results table.
      - A current cut of the preamplifier judged at one corner, and a noise estimate that would shrink
        by construction.
      - a cut judged at one point
-     - Six corner and temperature points on the extracted comparator, gm/Id and Vx from the transient.
-     - Open, next issue.
+     - Six corner and temperature points on the extracted comparator (doc/comparator.md), gm/Id and Vx
+       from the transient. The simulated latch term is 17 to 25% above the typed one, so the typed
+       constants were not pessimistic.
+     - comp_delay and comp_noise at every point, the model's memory and SNDR. Status: comp_delay and comp_noise met at every point (3.70 ns at ss_cold, -40 C; 0.238 mV at ff_hot, 125 C). The model's memory is at most 17 uV. model_sndr_stretch reads @N2@ dB at ff_hot, 0.03 dB under its line, where the first landings read 60.26 dB on the typed estimate; their comparator reads 0.277 mV on the simulated one, against 0.238 mV now.
    * - DR39
      - The LSB-node reset switches' junctions and route are in neither the padding's extraction nor
        adc_core's wire estimates.

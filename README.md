@@ -35,6 +35,15 @@ gives the next conversion eight cycles of tracking. rst_n is released through tw
 the registers that load rarely are clocked through the library's clock-gate cell. The datasheet's
 "Interface timing" section gives every latency, and its production program the limits that reject a part.
 
+The analog side draws 62.2 uA at tt (the datasheet's "Supply current" section splits it by block): the
+preamplifier's tail is 26.7 uA, mirrored from a 7 uA IBIAS into two diode units, and VCMT comes from a
+1 uA string with a 7.6 kohm leg that is switched on only while the top-plate or LSB-node resets are
+closed, about 8 uA on average. With the logic's 37.5 uA that is 99.7 uA, about half of the
+specification's 200 uA. The reference drivers' PMOS sit in wells at VDD, two in series with a grounded
+middle node while off, so an input tracked up to 0.3 V beyond either rail sends no current into VREF.
+The comparator's noise figure takes the latch's gm/Id and integration swing from its own transient and
+the integration nodes' capacitance from the extracted layout, where the first landings typed them.
+
 ## Results
 
 Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of 94472db (`bash .ci/run` with

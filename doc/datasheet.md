@@ -13,8 +13,8 @@ sign-off run.
 | Pin | Direction | Description |
 |---|---|---|
 | VINP, VINN | analog in | Differential input, sampled on the falling clock edge of cycle 2 of a conversion |
-| AREF (VREF) | analog in | 1.2 V reference, also the top of the VCMT divider |
-| IBIAS | analog | 10 µA drawn out of the pin by the chip's bias generator. The pin sits near 0.4 V at ss, 1.62 V, -40 C, so the sink must stay saturated there |
+| AREF (VREF) | analog in | 1.2 V reference, also the top of the VCMT string and its switched leg |
+| IBIAS | analog | 7 µA drawn out of the pin by the chip's bias generator. The pin sits near 0.44 V at ss, 1.62 V, -40 C, so the sink must stay saturated there |
 | AVDD, VSS | supply | 1.62 to 1.98 V |
 | clk | in | 8 MHz, 16 cycles a conversion |
 | rst_n | in | Reset, active low. It takes effect at once and is released inside through two flops, so it has no timing rule |
@@ -40,6 +40,36 @@ so the schematic's offset is -1 LSB.
 The first conversion after a reset, a test word or a change of the trim words tracks for five more
 cycles (eight in all), so that VCMT settles from the charge that the trims and the word leave on it. Its
 code is valid like any other.
+
+## Input range
+
+Each input must stay between -0.3 V and VDD + 0.3 V, driven through a source of 500 ohm or less, which is
+the impedance every bench here uses. A differential input beyond ±VREF converts to 0 or 1023. The
+reference drivers' PMOS sit in wells at VDD, two in series with their middle node grounded while off,
+so an input tracked at either limit sends no current into VREF: at most 0.012 uA averaged over the
+tracking phase (overrange bench, schematic sampler and drivers, every corner). While such an input is
+converted, the sampling switches on that side conduct below threshold, and up to 126 uA flows into VREF
+(69 uA out of it) at ff_hot, so the reference must be able to sink it for the length of a conversion.
+An input above VDD also takes its side's top node below ground during the conversion, by up to 0.55 V, and
+the largest junction forward bias at the limits is that figure (the project's overrange_forward row is
+open). The converter's behaviour at and after these inputs is in the overrange note (make overrange).
+
+## Supply current
+
+At tt and 1.8 V the analog side draws 62.2 uA, counted as the supply_analog row counts it (I(VDD) and
+I(VREF) over whole conversions, plus IBIAS once more for the generator that supplies it).
+
+| Part | Current | How it was found |
+|---|---|---|
+| Preamplifier tail, eight mirror units against the bias block's two | 26.7 uA | calib at rest in a reset, I(VDD) less IBIAS |
+| IBIAS through the bias diode | 7 uA | the bench's source |
+| IBIAS again, for the generator that supplies it | 7 uA | the supply_analog row's rule |
+| Latch, clock, sampler buffers and wells, leg enable | 9.3 uA | calib, I(VDD) over the conversions less the at-rest figure |
+| VCMT: 1 uA string, and the 37.7 uA leg while TPS or TPSL is high (3 of 16 cycles) | about 8.2 uA | calib at rest, scaled by the leg's duty |
+| Reference drivers, the plates' charge | about 3.9 uA | calib, I(VREF) over the conversions less the VCMT share |
+| supply_analog | 62.2 uA | calib at tt |
+
+The logic adds 37.5 uA at 8 MHz (the routed netlist at the typical library), for 99.7 uA in all.
 
 ## Test mode and trim
 
