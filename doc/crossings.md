@@ -53,6 +53,15 @@ sf_cold_low. The first run of this target, with minimum-width drivers on the sma
 by a 0.42 um driver was pulled below ground by its neighbours' tracks on the drawn array and by the top
 plate. The drivers were widened (see the sampler notes), and the table above is the run after that fix.
 
+The tables on this page are those of the revision before the drivers' PMOS moved into wells at VDD and
+the trim switches began to follow SMPH and SMPL, and `make crossings` has not been rerun since. The
+sampler_wells bench alone, now at full scale, was run at two crossings after that change
+(`signoff sim crossings/crossings.toml sampler_wells --corner CROSSING`): 224.1 mV at ss_hot_low, and
+387.2 mV at sf_cold_low, on the half-unit trim R8_0 when the R7 plates beside its track fall. That is
+over the 300 mV of the project's row, and the earlier drivers read 262.4 mV on the same junction at full
+scale (340.0 mV on TOPP). A wider NMOS on the small element made it worse (443.2 mV). It is open, and it
+stands in signoff/pending.
+
 ## calib at the worst crossing
 
 ss_cold_rclow is the crossing that the block benches show worst: it has the largest Ron C spread, the
