@@ -97,14 +97,16 @@ crossings: all
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings
 
 # the converter through inputs outside its range, and the trims loaded after reset, outside CI
-# (doc/notes_overrange.md): calib at each corner for its trims, then two transients side by side
+# (doc/notes_overrange.md): calib at each corner for its trims, then two transients side by side.
+# signoff sim exits non-zero when a row stated at tt alone (analog_current) reads over its limit at
+# another corner, so calib's exit status is not used; overrange_run.py stops when calib left no figures.
 OVERRANGE_CORNERS ?= ss_cold tt ff_hot
 
 overrange: all
 	mkdir -p $(BUILD)/overrange
 	status=0; for corner in $(OVERRANGE_CORNERS); do \
 	  signoff sim $(CONFIG) calib --corner $$corner --samples 0 --out $(BUILD)/overrange/$$corner/calib \
-	    > $(BUILD)/overrange/$$corner.calib.log 2>&1 || { echo "failed: calib $$corner"; status=1; continue; }; \
+	    > $(BUILD)/overrange/$$corner.calib.log 2>&1 || echo "calib $$corner: signoff sim exited non-zero, see $$corner.calib.log"; \
 	  $(PYTHON) benches/overrange_run.py --calib $(BUILD)/overrange/$$corner/calib --corner $$corner \
 	    --out $(BUILD)/overrange/$$corner > $(BUILD)/overrange/$$corner.log 2>&1 || status=1; \
 	  cat $(BUILD)/overrange/$$corner.log; \

@@ -272,7 +272,6 @@ def main(argv=None):
     cs_deck.write_text(charge_sharing_deck(env))
     cs_text = run_ngspice(cs_deck, work / "charge_sharing.log", timeout_s=1200)
     weights = measure.parse_steps(cs_text, vstep=STEP_VOLTS)
-    vcmt_settled = measure.parse_named(cs_text, "vcmt_settled")
     vdd_rest = -measure.parse_named(cs_text, "vdd_rest")
     vref_rest = -measure.parse_named(cs_text, "vref_rest")
 
@@ -293,8 +292,14 @@ def main(argv=None):
     supply_vref = measure.average_current(times, [row[5] for row in rows], window_start, window_stop)
 
     # VCMT at every sampling instant after boot, test frames and conversions both
+    # The settled level is taken from this deck, at the end of the boot's tracking with the leg on. The
+    # charge-sharing deck holds other blocks in another order, so under mismatch its devices draw other
+    # values and its VCMT belongs to another part. VCMT is still 0.1 to 0.6 mV from the leg's level at
+    # that instant, so the level is extrapolated from three points half a cycle apart.
     instants = [t_ns * 1e-9 for t_ns in records["samples"]]
-    vcmt_dev, vcmt_where = measure.largest_deviation(times, [row[3] for row in rows], instants, vcmt_settled)
+    vcmt = [row[3] for row in rows]
+    vcmt_settled = measure.settled_level(times, vcmt, instants[0], 0.5 * CYCLE_NS * 1e-9)
+    vcmt_dev, vcmt_where = measure.largest_deviation(times, vcmt, instants[1:], vcmt_settled)
 
     print(f"dc_err_lsb = {dc_error:.4f}")
     print(f"testmode_err_lsb = {test_error:.4f}")
@@ -321,8 +326,8 @@ def main(argv=None):
           f"{supply_vref * 1e6:.3f} uA from VREF, {IBIAS_AMPS * 1e6:.0f} uA of IBIAS")
     print(f"# at rest in a reset: {vdd_rest * 1e6:.3f} uA from VDD (the bias diode's IBIAS and the "
           f"preamplifier's tail), {vref_rest * 1e6:.3f} uA from VREF (VCMT leg and string)")
-    print(f"# VCMT settled at {vcmt_settled:.4f} V, worst at {vcmt_where * 1e9:.0f} ns "
-          f"of {len(instants)} sampling instants")
+    print(f"# VCMT settled at {vcmt_settled:.5f} V (at the end of the boot's tracking), worst at "
+          f"{vcmt_where * 1e9:.0f} ns of the {len(instants) - 1} sampling instants after it")
 
 
 if __name__ == "__main__":

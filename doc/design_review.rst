@@ -328,7 +328,7 @@ README's results table.
        because a plate above VDD otherwise leaks through the off PMOS into VREF. The absolute input
        range and the source impedance in the datasheet.
      - The overrange bench's rows at every corner, and the converter's overrange run (make overrange,
-       doc/notes_overrange.md). Status: overrange_vref_current met (at most @O1@ uA over the corners). overrange_forward is open and on signoff/pending (@O2@ mV at worst): an input above VDD takes its side's top node below ground through the conversion. The converter's run is in its note.
+       doc/notes_overrange.md). Status: overrange_vref_current met (at most 0.012 uA over the corners). overrange_forward is open and on signoff/pending (551.3 mV at worst): an input above VDD takes its side's top node below ground through the conversion. The converter's run is in its note.
    * - DR27
      - sampler_well_forward reads 265 mV at 0.05 and 1.15 V but 293.3 mV at ss_hot_low at full scale,
        and the LSB nodes are not read.
@@ -336,14 +336,14 @@ README's results table.
      - The cause was the trims' switches, which turned on ahead of the bit switches and pulled the LSB
        node down while the small plates floated. Each enabled trim's switch now follows SMPH and SMPL
        through pass gates. The row's bench runs at full scale and reads the top and LSB nodes.
-     - sampler_wells at 0, 0.6 and 1.2 V at every corner. Status: met, sampler_well_forward reads @W1@ mV at worst (@W2@).
+     - sampler_wells at 0, 0.6 and 1.2 V at every corner. Status: met, sampler_well_forward reads 297.3 mV at worst (ff_hot, NB6 below ground; 240.2 at tt, 270.7 at ss_cold), where the design review read 278.9 mV at ff_hot at full scale before the change, so the margin is 2.7 mV.
    * - DR28
      - The latch term of comp_noise rests on typed constants, and so does the model's VCMT level.
      - a row rests on typed constants
      - Cx from the extracted latch nodes (a current injected with CLK low), gm/Id and Vx from the
        integration phase of the comp bench's own transient, written once in the comp bench and used by
        the model, which also reads VCMT from the bias block's operating point. Both estimates are printed.
-     - comp_noise and model_sndr. Status: met, comp_noise reads @N1@ mV at worst (ff_hot, 125 C) on the simulated estimate. model_sndr is met; the stretch row reads @N2@ dB at ff_hot, under its 60 dB (see DR38).
+     - comp_noise and model_sndr. Status: met, comp_noise reads 0.238 mV at worst (ff_hot, 125 C) on the simulated estimate. model_sndr is met; the stretch row reads 59.97 dB at ff_hot, under its 60 dB (see DR38).
    * - DR29
      - The drawn array's top plates and LSB nodes have no exit that crosses no LSB wire or collector.
      - the drawn array cannot be wired
@@ -409,7 +409,7 @@ README's results table.
      - Six corner and temperature points on the extracted comparator (doc/comparator.md), gm/Id and Vx
        from the transient. The simulated latch term is 17 to 25% above the typed one, so the typed
        constants were not pessimistic.
-     - comp_delay and comp_noise at every point, the model's memory and SNDR. Status: comp_delay and comp_noise met at every point (3.70 ns at ss_cold, -40 C; 0.238 mV at ff_hot, 125 C). The model's memory is at most 17 uV. model_sndr_stretch reads @N2@ dB at ff_hot, 0.03 dB under its line, where the first landings read 60.26 dB on the typed estimate; their comparator reads 0.277 mV on the simulated one, against 0.238 mV now.
+     - comp_delay and comp_noise at every point, the model's memory and SNDR. Status: comp_delay and comp_noise met at every point (3.70 ns at ss_cold, -40 C; 0.238 mV at ff_hot, 125 C). The model's memory is at most 17 uV. model_sndr_stretch reads 59.97 dB at ff_hot, 0.03 dB under its line, where the first landings read 60.26 dB on the typed estimate; their comparator reads 0.277 mV on the simulated one, against 0.238 mV now.
    * - DR39
      - The LSB-node reset switches' junctions and route are in neither the padding's extraction nor
        adc_core's wire estimates.

@@ -263,6 +263,22 @@ def largest_deviation(times, values, instants, settled):
     return worst, where
 
 
+def settled_level(times, values, instant, step):
+    """Final value of an exponential approach, from three points a step apart ending at the instant.
+
+    Aitken's extrapolation: with v0, v1 and v2 at instant - 2 step, instant - step and instant, the
+    level is v2 - (v2 - v1)**2 / ((v2 - v1) - (v1 - v0)). It is exact for one time constant.
+    """
+    v0, v1, v2 = (value_at(times, values, instant - k * step) for k in (2, 1, 0))
+    late, early = v2 - v1, v1 - v0
+    if late == 0.0:
+        return v2
+    if early == 0.0 or late / early <= 0.0 or abs(late) >= abs(early):
+        raise MeasureError(f"the waveform is not settling exponentially at {instant:.4g} s "
+                           f"(steps {early:.3g} then {late:.3g})")
+    return v2 - late * late / (late - early)
+
+
 def average_current(times, currents, start, stop):
     """Mean of a current over [start, stop] by trapezoids on the simulator's own time points."""
     if not times or times[0] > start or times[-1] < stop or stop <= start:

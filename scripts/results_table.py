@@ -19,6 +19,7 @@ SOURCE = {
     "comp": "extracted comparator",
     "sampler": "schematic sampler with the extracted array",
     "sampler_wells": "schematic sampler with the extracted array",
+    "overrange": "schematic sampler and drivers with the extracted array",
     "model": "model, from block simulations of the extracted array and comparator and the schematic "
              "sampler, drivers and bias",
     "agree": "model and transistors",

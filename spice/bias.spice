@@ -28,27 +28,28 @@ XRW10 W9 W10 VSS sky130_fd_pr__res_high_po w=0.35 l=110
 XRW11 W10 W11 VSS sky130_fd_pr__res_high_po w=0.35 l=110
 XRW12 W11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110
 
-* VCMT leg, 7 units over 5 units of 2.6 kohm, on while either reset switch is closed
+* VCMT leg, 7 units over 5 units of 2.13 kohm, on while either reset switch is closed
 * A test word starts from an abandoned conversion, and its first reset draws up to 2 pC of common-mode
-* charge onto VCMT, which then also carries the array. The leg's 7.6 kohm recovers it over a word's
-* eight-cycle reset and a conversion's tracking, and draws 38.5 uA from VREF only while it is on.
+* charge onto VCMT, which then also carries the array. The leg's 6.2 kohm recovers it over a word's
+* eight-cycle reset and a conversion's tracking (a time constant of about 145 ns with the array and the
+* decoupling), and draws 47 uA from VREF only while it is on.
 * The switches sit at the tap, so that the off leg's ends rest at VREF and ground and give VCMT no
 * charge. Both are NMOS with their sources near VCMT, so their resistances track over the corners and
 * their 5 to 7 width ratio keeps the leg's ratio.
-XRD1 VREF D1 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4 $ 2.6 kohm unit
-XRD2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD4 D3 D4 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD5 D4 D5 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD6 D5 D6 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD7 D6 DU VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XSWU DU LEG VCMT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSWD VCMT LEG DL VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.62 as=1.62 pd=11.78 ps=11.78
-XRD8 DL D8 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD10 D9 D10 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD11 D10 D11 VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
-XRD12 D11 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=4.4
+XRD1 VREF D1 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4 $ 2.13 kohm unit
+XRD2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD4 D3 D4 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD5 D4 D5 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD6 D5 D6 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD7 D6 DU VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XSWU DU LEG VCMT VSS sky130_fd_pr__nfet_01v8 w=4.9 l=0.15 ad=1.421 as=1.421 pd=10.38 ps=10.38
+XSWD VCMT LEG DL VSS sky130_fd_pr__nfet_01v8 w=6.86 l=0.15 ad=1.989 as=1.989 pd=14.3 ps=14.3
+XRD8 DL D8 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD10 D9 D10 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD11 D10 D11 VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
+XRD12 D11 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.4
 
 * Leg enable
 * The long-channel inverters hold the leg on for a few ns after TPS and TPSL fall, so that the reset

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -351,3 +352,23 @@ def test_check_tester_words_needs_every_msb_and_the_rule():
     words[3]["trim"] += 1
     with pytest.raises(MeasureError):
         measure.check_tester_words(words)
+
+
+def test_settled_level_recovers_the_final_value_of_an_exponential():
+    times = [k * 1e-9 for k in range(2001)]
+    values = [0.4975 + 0.02 * math.exp(-t / 175e-9) for t in times]
+    level = measure.settled_level(times, values, 1.2e-6, 62.5e-9)
+    assert abs(level - 0.4975) < 1e-7
+    assert abs(values[1200] - 0.4975) > 1e-5
+
+
+def test_settled_level_of_a_flat_waveform_is_its_value():
+    assert measure.settled_level([0.0, 1.0], [0.5, 0.5], 1.0, 0.25) == 0.5
+
+
+def test_settled_level_rejects_a_waveform_that_is_not_settling():
+    times = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(measure.MeasureError):
+        measure.settled_level(times, [0.0, 1.0, 2.0, 3.0], 3.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_level(times, [0.0, 1.0, 0.0, 1.0], 3.0, 1.0)

@@ -21,6 +21,9 @@ with the kit's models.
 | With the drivers' PMOS wells at VDD, both inputs at VDD + 0.3 V still pushed 56.5 uA into VREF during tracking at ff_hot (2.2 uA at tt). | A plate that tracks an input above VDD sits over the PMOS gate's high level, so the off PMOS conducts below threshold from the plate into VREF (3 uA per um at ff_hot, from a DC deck). | Two PMOS in series, their middle node held at ground by an NMOS while the driver is off: 0.004 uA. |
 | The stacked drivers at twice the old width took sampler_wells (full scale, top and LSB nodes read) to 395 mV at ss_cold (TOPN) and 302 mV at ff_hot (NB6 below ground). | Their slower rise let the falling plates pull the top node down at each trial, and their middle nodes, held at ground, pulled the rising plates down at the first instant. | Each PMOS four times the old width, and the middle node drawn as a diffusion shared by the two gates. At four times, TOPP still fell to -0.30 V at full scale's first trial at ss_cold, where every plate but B9 and its trims falls, so B9 and its trims have six times. sampler_wells then read 270.7 mV at ss_cold. |
 | With SMP falling together with TPS in a copy of sampler_wells (ss_cold), in case the drivers dragged B9 down through switches still on, TOPP still fell to -0.34 V at full scale's first trial. | B9 was pulled down through the top node by the other plates' faster NMOS, with its switch already open, and the plates floated for 62 ns while the wells returned to the rails. | No change of the edge order. The wider PMOS on B9 and its trims. |
-| The overrange bench misses its forward-bias row at every corner (480.8 to 551.3 mV). | A positive overrange drives that side's top node below ground through the conversion, where its reset switch's drain clamps it. An input at -0.3 V forward-biases the pin's n+ junctions in grounded p-wells by 0.3 V while it tracks, and the switches' channel charge at the end of tracking takes it lower. | Open: a clamp on the top nodes or a limit on the sampled range, and a row that allows for the pin's own junctions at -0.3 V. |
+| The overrange bench misses its forward-bias row at every corner (480.8 to 551.3 mV). | A positive overrange drives that side's top node below ground through the conversion, where its reset switch's drain clamps it. An input at -0.3 V forward-biases the pin's n+ junctions in grounded p-wells by 0.3 V while it tracks, and the switches' channel charge at the end of tracking takes it lower. | Open after the three tries below. The sampler document's overrange section gives the arithmetic that puts the row out of reach at both limits. |
+| With every sampling switch opened on a ramp of about 30 ns from TPSH's fall, in place of one edge at SMP, the overrange bench still read 547.0 mV at tt, 488.9 mV at ss_cold and 524.2 mV at ff_hot (TOPN, TOPN, TOPP). sampler_wells at full scale rose from 240.2 to 252.3 mV at tt, on the disabled R9_5 below ground. | The ramp lets the switches' charge leave through the source, and the worst junction off the top and LSB nodes at an input of -0.3 V fell from 490.6 to 338.4 mV at tt (498.6 to 318.1 mV at ff_hot). The top nodes set the row and do not depend on the end of tracking. With every switch open before the drivers take the plates, no plate has the source behind it at the first trial, so the plates fall faster there and pull R9_5 and the n-well further. | None. The SMP buffer keeps its single edge at SMP. |
+| Gate-grounded NMOS clamps (20/1 um) from VSS on TOPP, TOPN, LSBP and LSBN left the overrange bench at 504.3 mV at tt, 455.7 mV at ss_cold and 498.3 mV at ff_hot. | A clamp that stays off at -0.26 V, where TOPP goes in range at ss_cold, conducts 1 to 2 nA per um at -0.3 V at tt and 7 to 46 pA per um at ss_cold (L of 0.15 and 1 um). Holding a top node at -0.3 V through the first trial takes 0.5 to 0.9 pC within the drivers' edge of about 2 ns, so the clamps only shorten the undershoot. On the LSB nodes they add capacitance, which moves e. | None. The next try left the LSB nodes alone. |
+| Clamps of 40/1 um on TOPP and TOPN alone read 503.1 mV at tt (LSBP), 437.5 mV at ss_cold (NB8) and 500.8 mV at ff_hot (LSBP). In the VINP-high frame, TOPP's margin below TOPN at code 1023 fell from 68 to 4 mV at ff_hot (157 to 102 mV at tt). | The top nodes still went to -0.40 to -0.48 V, and the LSB nodes and the trim plates at -0.3 V stayed near 490 to 500 mV. The charge that a clamp adds in a positive overrange stays on the top node for the rest of the conversion, so the clamped code loses its margin, and more so with the converter's stiffer VCMT. The clamps also take 2.2% off the top-plate step. | None. The clamped overrange code must stay exactly 1023. |
 | During the conversion an input beyond a rail pushes up to 125.9 uA into VREF at ff_hot (VINN at VDD + 0.3 V). | The sampling switches' gates sit at the rails, so the switch on that input conducts below threshold into its plates, and the drivers carry the current to VREF. | Open. |
 | At the sf_cold_low crossing sampler_wells (full scale) reads 387.2 mV on NR8_0 below ground, against 262.4 mV with the previous drivers on the same bench (whose worst there was TOPP at 340.0 mV). | Not isolated. The dip follows the fall of the R7 plates beside R8_0's track, and widening the small elements' NMOS to 1.26 um, the R7 trims' included, made it 443.2 mV. | Open. |

@@ -302,8 +302,29 @@ The forward-bias row is missed at every corner, for two reasons that the drivers
   tracking the switches' channel charge takes the pin and the plates lower still (a trim plate,
   NR6_3, at -0.49 V at tt).
 
-The second cannot meet a 300 mV limit at an input of -0.3 V, and the first needs a clamp on the top
-nodes or a limit on the sampled range. Both are open.
+Neither can be brought under 300 mV, and the row stays open on signoff/pending.
+
+At -0.3 V through 500 ohm the pin's own junctions already sit at 299.66 mV at tt (292.99 mV at ff_hot,
+where they draw about 14 uA). At the end of tracking only the NMOS halves of the switches are on, so
+their channel charge, about 1.75 pC a side (843 um of NMOS), all has one sign. It takes the pin and every
+plate of that side down together, by 0.19 V at tt. Every switch is 6 um per unit of capacitance, so the
+small trim plates fall no further than the bits. Leaving through the source within 0.34 mV would take
+2.6 us, and the end of tracking has 62.5 ns between TPS and SMP.
+
+At VDD + 0.3 V the top node after the first trial sits at VCMT + alpha (VREF/2 - Vs), with alpha about
+0.86 and Vs the sampled level: -0.79 V at tt, -0.64 V at ss_cold and -0.95 V at ff_hot. Holding it at
+-0.3 V means taking 0.5 to 0.9 pC off each top node within the drivers' edge of about 2 ns, with a device
+that stays off at -0.26 V, where TOPP goes in range at ss_cold. A gate-grounded NMOS carries about 1 nA
+per um at -0.3 V at tt. Keeping the plates under the 1.53 V that would hold -0.3 V is no easier, since the
+same plates must track 1.2 V exactly and a PMOS gated at VREF already leaks 5.8 nA per um at 1.2 V at
+ff_hot.
+
+Three tries are in the sampler notes: a slow opening of every switch, gate-grounded clamps on the top and
+LSB nodes, and wider clamps on the top nodes alone. The lowest figure, 503.1 mV at tt, 437.5 mV at ss_cold
+and 500.8 mV at ff_hot, came from the top-node clamps, which were not kept because the charge that they add
+in a positive overrange stays on the top node and took TOPP's margin below TOPN at code 1023 from 68 to 4 mV
+at ff_hot. The figures are from the overrange, sampler and sampler_wells benches (`signoff sim`, schematic
+sampler and drivers, extracted array) on copies of the sampler with each change.
 
 For the datasheet these runs support an absolute input range of -0.3 V to VDD + 0.3 V on each input,
 shown with a 500 ohm source, and no more than 0.012 uA into VREF while a conversion tracks an input
