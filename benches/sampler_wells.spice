@@ -1,7 +1,7 @@
 sampler well switching through three conversions
 
 * supplies and references
-* VCMT comes through 73 kohm and 10 pF, softer than the bias block's leg (7.6 kohm while TPS or TPSL
+* VCMT comes through 73 kohm and 10 pF, softer than the bias block's leg (6.2 kohm while TPS or TPSL
 * is high).
 VDD vsup 0 {vdd}
 VREFS refs 0 {vref}

@@ -55,7 +55,7 @@ Findings of the first review
      - err resolved 1 LSB and the 0.25 LSB trim step was never used.
      - risks testmode_error
      - Residue steps of u (0.5 LSB) with a half unit, so err resolves 0.25 LSB.
-     - testmode_error_stretch is printed on every run. Status: met, 0.125 LSB.
+     - testmode_error_stretch is printed on every run. Status: met, 0.2133 LSB.
    * - DR6
      - A 2-unit bridge is impossible with the trims on the LSB node, and whole-unit padding cannot
        set the bias.
@@ -68,8 +68,8 @@ Findings of the first review
      - A slow preamplifier saturated by a full-scale decision keeps 10 to 22 mV 50 ns later.
      - risks testmode_error, model_agreement, DNL
      - Preamplifier recovery to 0.1 LSB by the next CMPCLK.
-     - comp_delay is measured after a full-scale decision of the other sign. Status: met, 1.16 ns
-       at worst, with about 1 uV of residue at the next decision. The model's memory term is not
+     - comp_delay is measured after a full-scale decision of the other sign. Status: met, 3.70 ns
+       at worst (ss_cold, -40 C), with about 1 uV of residue at the next decision. The model's memory term is not
        built yet.
    * - DR8
      - A plain TG is nearly off between 0.8 and 0.95 V at ss_cold, inside the input range, and a trim
@@ -90,8 +90,8 @@ Findings of the first review
      - The CI budget left out agree, extraction, DRC, LVS and the planted faults.
      - minor
      - Budget restated, faults aimed at short rows.
-     - The README records each CI run's wall time. Status: 32.6 minutes on a clean clone, above the
-       30-minute aim, because nine calib runs of about 10 minutes share 8 cores.
+     - The README records each CI run's wall time. Status: 64 minutes on a clean clone, above the
+       30-minute aim, because nine calib runs of 24 to 34 minutes of CPU share 8 cores.
 
 Findings of the second review
 -----------------------------
@@ -153,7 +153,7 @@ design run otherwise.
        tracks and return to the rails with TPS, 62.5 ns before SMP opens. The NMOS sit in an isolated
        p-well. A slow copy of SMP keeps the wells at the rails at the start of tracking.
      - The project's row sampler_ronc_spread (0.8 ns) on the sampler bench at every corner, and the
-       crossings. Status: met: 0.601 ns at worst (ss_cold) in the sign-off run, and at most 0.477 ns at the crossings (ss_cold_rclow, the crossings note).
+       crossings. Status: met: 0.614 ns at worst (ss_cold) in the sign-off run of 130d109, and at most 0.477 ns at the crossings (ss_cold_rclow, the crossings note).
    * - DR14
      - VCMT fell from 0.5 V to about 0.17 V at the reset that starts a test word (73 kohm with 10 pF),
        so the two frames of a word reset up to 0.15 V apart.
@@ -163,7 +163,7 @@ design run otherwise.
        or a word tracks for eight cycles. The swap's common-mode charge in frame B was the largest
        term: 30 to 40 mV with the LSB nodes reset there.
      - calib prints vcmt_dev_mv at every sampling instant after boot; the project's row vcmt_droop
-       (5 mV) at every corner. Status: met: 2.628 mV at worst (ss_cold); the mismatch samples of calib read up to 4.518 mV (ss_cold sample 1).
+       (5 mV) at every corner. Status: met at every corner and mismatch sample, 4.026 mV at worst (ss_cold sample 1), with the settled level read in the converter's own deck (DR36).
    * - DR15
      - Five trim bits held MSB 9 only while every lower word's test error stayed under 0.06 LSB; the
        words measured up to 0.125 LSB, of one sign at ss_cold.
@@ -174,13 +174,15 @@ design run otherwise.
        from their mean, which halves the comparator noise that the upper trims inherit.
      - The trim window note, with every margin, from the extracted array. calib prints every trim,
        the model's tester reads four noisy words, and calib_words reads four on transistors at tt.
-       Status: closed. Every margin is at zero or above, the smallest 0.26u (MSB 5 below). With one
-       word the same sum left MSB 7, 8 and 9 short below by 0.01, 0.22 and 0.89u.
+       Status: open. With the 2026-12-22 run's test error every margin was at zero or above, the smallest
+       0.26u (MSB 5 below); with the 0.2133 LSB of the run of 130d109 MSB 8 and 9 are 0.01 and 0.54u short
+       below (trim window note, signoff/pending). With one word the earlier sum left MSB 7, 8 and 9 short
+       below by 0.01, 0.22 and 0.89u.
    * - DR16
      - The offset before trim was not reported.
      - blocks a datasheet item
      - calib converts 0 V once after boot, with every trim at mid-code, before the first word.
-     - calib prints offset_before_trim_lsb. Status: printed by every calib run: 7 to 9 LSB before trim, -2 to 0 LSB after.
+     - calib prints offset_before_trim_lsb. Status: printed by every calib run: 6 to 9 LSB before trim, -2 to +1 LSB after.
    * - DR17
      - calib placed the sampling instant 10 cycles before the code record, one cycle off, and the
        supply window and schedule check inherited it.
@@ -194,17 +196,16 @@ design run otherwise.
      - calib's converter transient lets its step grow to 5 ns between edges and keeps ngspice's
        default truncation tolerance with the XSPICE bridges. Every word and code matched the 1 ns run
        of the first cut but one word that sat on a tie.
-     - The README records the CI wall time and one calib run's CPU time. Status: 25.2 minutes on a clean
-       clone on 8 cores with the model, agree, logic and flow benches added (23.3 minutes for the
-       commit before); each calib run took 8.7 to 11.2 minutes of CPU (8.7 at tt) with its 80 ns
-       charge-sharing slots.
+     - The README records the CI wall time and one calib run's CPU time. Status: 64 minutes on a clean
+       clone on 8 cores for 130d109; each calib run took 24.3 to 33.6 minutes of CPU (24.45 at tt), after
+       the stacked drivers and the trim switches' pass gates added 464 devices.
    * - DR19
      - A disabled trim at ground in a well at the input would forward-bias its plate junction.
      - blocks dc_code_error and SNDR
      - Trim NMOS stay in the p-well tied to VSS. Only the bit and termination NMOS switch their
        well.
      - The project's row sampler_well_forward (300 mV) on the sampler_wells bench at every corner,
-       with a disabled trim and inputs at 0.05, 0.6 and 1.15 V. Status: met: 265.0 mV at worst (ff_hot), and at most 277.8 mV at the crossings (ss_hot_low).
+       with a disabled trim and inputs at 0.05, 0.6 and 1.15 V. Status: met: 297.3 mV at worst (ff_hot), now at full scale with the top and LSB nodes read (DR27); at the sf_cold_low crossing the full-scale bench reads 387.2 mV, open on signoff/pending.
    * - DR20
      - A word or reset that drops SMP during tracking would drive the plates while the wells are
        still at the input.
@@ -219,7 +220,7 @@ design run otherwise.
      - The seventh residue bit is 32 whole units of the converting side's own trim elements, which
        sit on its own LSB node.
      - testmode_error with the P side trimmed first; the logic test's case with MSB 9 at both ends
-       of its range. Status: testmode_error met at 0.153 LSB at worst (tt sample 1); the logic test and
+       of its range. Status: testmode_error met at 0.2133 LSB at worst (ff_hot sample 2, CI run of 130d109); the logic test and
        the logic bench pass.
    * - DR22
      - The residue range counted 3 sigma of offset as 5u, and MSB 5 at mid-code already needs 7.5u.
@@ -263,7 +264,7 @@ open one stands in signoff/pending with its reason.
 - sar_logic had no reset synchroniser, so the release of rst_n had to be timed. Status: closed, rst_n is
   now released through two flops and the flow times recovery and removal from the second.
 - Every register of sar_logic was clocked every cycle, and the routed logic drew 85.5 uA against the
-  plan's 30 uA, leaving supply_current_ua 3.8 uA from its limit. Status: closed (DR25), 37.49 uA with the
+  plan's 30 uA, leaving supply_current_ua 3.8 uA from its limit. Status: closed (DR25), 37.75 uA with the
   trim masks and clock gates, held by the logic_current row.
 - calib's charge-sharing reference read T about 4% heavy from B9's settling tail, which lowered every
   weight error by about 0.02 LSB. Each element's step now has an 80 ns slot, where T agrees with B0 to
@@ -316,10 +317,10 @@ README's results table.
      - Logic: a trim element's gates follow its MSB's through a mask, and the registers that hold state
        sit behind the library's clock gate (186 registers, 95 of them clocked every cycle,
        against 318). Analog: the preamplifier's tail at 26.7 uA from a 7 uA IBIAS into two diode units
-       (42 kohm loads for the gain), and VCMT from a 1 uA string with a 7.6 kohm leg switched on with
-       TPS or TPSL, about 8 uA on average.
+       (42 kohm loads for the gain), and VCMT from a 1 uA string with a 6.2 kohm leg switched on with
+       TPS or TPSL, about 10 uA on average.
      - supply_logic, the goal, and the project's rows logic_current (40 uA) and analog_current (65 uA
-       at tt). Status: met, analog_current reads @A1@ uA at tt and logic_current 37.49 uA, so supply_current_ua is @A2@ uA of 200.
+       at tt). Status: met, analog_current reads 63.49 uA at tt and logic_current 37.75 uA, so supply_current_ua is 101.2 uA of 200.
    * - DR26
      - The drivers' PMOS n-wells sit at VREF, so an input above VREF + 0.5 V pushes current into the
        shared reference (0.78 mA at ff_hot with VINP at VDD + 0.3 V).
@@ -343,7 +344,7 @@ README's results table.
      - Cx from the extracted latch nodes (a current injected with CLK low), gm/Id and Vx from the
        integration phase of the comp bench's own transient, written once in the comp bench and used by
        the model, which also reads VCMT from the bias block's operating point. Both estimates are printed.
-     - comp_noise and model_sndr. Status: met, comp_noise reads 0.238 mV at worst (ff_hot, 125 C) on the simulated estimate. model_sndr is met; the stretch row reads 59.97 dB at ff_hot, under its 60 dB (see DR38).
+     - comp_noise and model_sndr. Status: met, comp_noise reads 0.238 mV at worst (ff_hot, 125 C) on the simulated estimate. model_sndr is met, and the stretch row reads 60.07 dB at ff_hot, 0.07 dB over its 60 dB (see DR38).
    * - DR29
      - The drawn array's top plates and LSB nodes have no exit that crosses no LSB wire or collector.
      - the drawn array cannot be wired
@@ -387,15 +388,15 @@ README's results table.
      - no part would trim
      - Those three keep their own registers.
      - testmode_error on transistors, and the logic bench's words. Status: met,
-       testmode_error reads 0.153 LSB at worst (tt sample 1).
+       testmode_error reads 0.2133 LSB at worst (ff_hot sample 2, CI run of 130d109).
    * - DR36
      - A 5 uA VCMT string keeps 75% of a kick after 375 ns of tracking, and trims loaded after reset's
        release or a one-sided overshoot leave VCMT off at the next sampling instant.
      - VCMT row and the conversions after a kick
      - A change of the trim shadow restarts eight cycles of tracking, as a reset does. A 1 uA string holds
-       VCMT, and a 7.6 kohm leg switched at its tap by two NMOS is on while TPS or TPSL is high. The
+       VCMT, and a 6.2 kohm leg switched at its tap by two NMOS is on while TPS or TPSL is high. The
        overshoot and trim-load runs are in doc/notes_overrange.md.
-     - The logic bench's trims run, vcmt_droop, make overrange. Status: vcmt_droop met, @V1@ mV at worst (@V2@). With the 42 kohm comparator extracted, VCMT at each sampling instant moves with the differential input (up to 3.4 mV at tt for ±1.1 V); the cause is not isolated (converter notes).
+     - The logic bench's trims run, vcmt_droop, make overrange. Status: vcmt_droop met at every corner and mismatch sample, 4.03 mV at worst (ss_cold sample 1, at the -1.1 V conversion), after the leg went from 7.6 to 6.2 kohm, because that sample read 5.16 mV with 7.6 kohm once calib took the settled level from its own converter deck. With the 42 kohm comparator extracted, VCMT at each DC conversion's sampling instant still moves with the differential input; the cause is not isolated (converter notes). make overrange passes every case at ss_cold and tt; at ff_hot VINP at VDD + 0.3 V converts to 886 instead of 1023 (overrange note).
    * - DR37
      - With a two-clock low rule a tester polling busy took MSB k-1's word as MSB k's first.
      - a stale word read as a new one
@@ -409,7 +410,7 @@ README's results table.
      - Six corner and temperature points on the extracted comparator (doc/comparator.md), gm/Id and Vx
        from the transient. The simulated latch term is 17 to 25% above the typed one, so the typed
        constants were not pessimistic.
-     - comp_delay and comp_noise at every point, the model's memory and SNDR. Status: comp_delay and comp_noise met at every point (3.70 ns at ss_cold, -40 C; 0.238 mV at ff_hot, 125 C). The model's memory is at most 17 uV. model_sndr_stretch reads 59.97 dB at ff_hot, 0.03 dB under its line, where the first landings read 60.26 dB on the typed estimate; their comparator reads 0.277 mV on the simulated one, against 0.238 mV now.
+     - comp_delay and comp_noise at every point, the model's memory and SNDR. Status: comp_delay and comp_noise met at every point (3.70 ns at ss_cold, -40 C; 0.238 mV at ff_hot, 125 C). The model's memory is at most 17 uV. model_sndr_stretch reads 60.07 dB at ff_hot, 0.07 dB over its line, and read 59.97 dB with the 7.6 kohm VCMT leg, whose operating point put VCMT 1.5 mV higher there; the first landings read 60.26 dB on the typed estimate, and their comparator reads 0.277 mV on the simulated one, against 0.238 mV now.
    * - DR39
      - The LSB-node reset switches' junctions and route are in neither the padding's extraction nor
        adc_core's wire estimates.

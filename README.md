@@ -35,10 +35,10 @@ gives the next conversion eight cycles of tracking. rst_n is released through tw
 the registers that load rarely are clocked through the library's clock-gate cell. The datasheet's
 "Interface timing" section gives every latency, and its production program the limits that reject a part.
 
-The analog side draws 62.2 uA at tt (the datasheet's "Supply current" section splits it by block): the
+The analog side draws 63.5 uA at tt (the datasheet's "Supply current" section splits it by block): the
 preamplifier's tail is 26.7 uA, mirrored from a 7 uA IBIAS into two diode units, and VCMT comes from a
-1 uA string with a 7.6 kohm leg that is switched on only while the top-plate or LSB-node resets are
-closed, about 8 uA on average. With the logic's 37.8 uA that is 99.9 uA, about half of the
+1 uA string with a 6.2 kohm leg that is switched on only while the top-plate or LSB-node resets are
+closed, about 10 uA on average. With the logic's 37.8 uA that is 101.2 uA, about half of the
 specification's 200 uA. The reference drivers' PMOS sit in wells at VDD, two in series with a grounded
 middle node while off, so an input tracked up to 0.3 V beyond either rail sends at most 0.012 uA into VREF.
 The comparator's noise figure takes the latch's gm/Id and integration swing from its own transient and
@@ -46,34 +46,34 @@ the integration nodes' capacitance from the extracted layout, where the first la
 
 ## Results
 
-Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of cf6c3b5 (`bash .ci/run` with
-an empty HOME, 2026-12-23); the commits after it change only the documentation, the open list's own rows,
-the results-table script and the overrange target of the Makefile, which CI does not run. The whole CI run
-took 84 minutes of wall time on 8 cores, with other simulations sharing the machine, and `signoff run`
-ended SIGNOFF OPEN on ciel_probe, whose one failing item, overrange_forward, is on the open list, and
-SIGNOFF PASS on the other two configurations. The worst case of every corner and sample that the row names
-is given, with where it occurred and what was simulated. signoff labels every row "met on the schematic"
-because the sampler, the reference drivers and the bias block are schematics; the array and the comparator
-in those runs are the extracted layouts. The flow's rows are placed at the standard-cell library that gave
-them: the flow times four libraries, slow at 1.60 V and fast at 1.95 V, each at -40 and 100 C, and takes
-power at the typical one (doc/flow.md). overrange_vref_current, overrange_forward, analog_current and
-logic_current are the project's own rows.
+Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of 130d109 (`bash .ci/run` with
+an empty HOME, 2026-12-23); the commits after it change only the documentation, comments in three bench
+decks and the open list's own rows. The whole CI run took 64 minutes of wall time on 8 cores, with one
+`make overrange` run sharing the machine for part of it. `signoff run` ended SIGNOFF OPEN on ciel_probe,
+whose one failing item, overrange_forward, is on the open list, and SIGNOFF PASS on the other two
+configurations. The worst case of every corner and sample that the row names is given, with where it
+occurred and what was simulated. signoff labels every row "met on the schematic" because the sampler, the
+reference drivers and the bias block are schematics; the array and the comparator in those runs are the
+extracted layouts. The flow's rows are placed at the standard-cell library that gave them: the flow times
+four libraries, slow at 1.60 V and fast at 1.95 V, each at -40 and 100 C, and takes power at the typical
+one (doc/flow.md). overrange_vref_current, overrange_forward, analog_current and logic_current are the
+project's own rows, and so are sampler_ronc_spread, sampler_well_forward and vcmt_droop.
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
 | function_tt | at most 2.5 LSB | 0.4 LSB | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | function | at most 2.5 LSB | 0.6667 LSB | ff_hot | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error | at most 0.75 LSB | 0.2142 LSB | ff_hot sample 2 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error_stretch | at most 0.5 LSB | 0.2142 LSB | ff_hot sample 2 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error | at most 0.75 LSB | 0.2133 LSB | ff_hot sample 2 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error_stretch | at most 0.5 LSB | 0.2133 LSB | ff_hot sample 2 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 2 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| comp_delay | at most 40 ns | 3.7031 ns | ss_cold temp=-40 | met | extracted comparator |
-| comp_noise | at most 0.45 mV | 0.23787 mV | ff_hot temp=125 | met | extracted comparator |
+| comp_delay | at most 40 ns | 3.703 ns | ss_cold temp=-40 | met | extracted comparator |
+| comp_noise | at most 0.45 mV | 0.23794 mV | ff_hot temp=125 | met | extracted comparator |
 | model_dnl | at most 0.8 LSB | 0.5 LSB | tt sample 7 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | model_missing_codes | at most 0  | 0 | tt sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_inl | at most 1.5 LSB | 0.4398 LSB | tt sample 5 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr | at least 58 dB | 59.971 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr_stretch | at least 60 dB | 59.971 dB | ff_hot | missed (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| supply_analog | at most 200 uA | 62.178 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| model_inl | at most 1.5 LSB | 0.4322 LSB | ff_hot sample 3 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr | at least 58 dB | 60.068 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr_stretch | at least 60 dB | 60.068 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| supply_analog | at most 200 uA | 63.486 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | supply_logic | at most 200 uA | 37.75 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
 | model_agreement | at most 1 LSB | 0 LSB | tt | met | model and transistors |
 | logic_bench | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
@@ -85,27 +85,26 @@ logic_current are the project's own rows.
 | sampler_well_forward | at most 300 mV | 297.28 mV | ff_hot | met | schematic sampler with the extracted array |
 | overrange_vref_current | at most 1 uA | 0.012171 uA | ff_hot | met | schematic sampler and drivers with the extracted array |
 | overrange_forward | at most 300 mV | 551.33 mV | tt | missed | schematic sampler and drivers with the extracted array |
-| analog_current | at most 65 uA | 62.178 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| analog_current | at most 65 uA | 63.486 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 | logic_current | at most 40 uA | 37.75 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
-| vcmt_droop | at most 5 mV | 3.449 mV | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| vcmt_droop | at most 5 mV | 4.026 mV | ss_cold sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 
-The goal supply_current_ua (supply_analog plus supply_logic) is 99.9 uA against 200 uA. analog_current
+The goal supply_current_ua (supply_analog plus supply_logic) is 101.2 uA against 200 uA. analog_current
 holds the analog side to the product's own budget of 65 uA at tt, and logic_current the logic to 40 uA.
-overrange_forward is missed at every corner: an input at -0.3 V already puts 0.3 V on the pin's own
-junctions, and an input at VDD + 0.3 V takes its side's top node to about -0.8 V by charge conservation,
-where the reset switch's junction clamps it (doc/sampler.md, "Overrange"). model_sndr_stretch, a stretch
-row that gates nothing, reads 0.03 dB under its 60 dB at ff_hot, and it is on the open list too. The same
-CI run ends SIGNOFF PASS on signoff/cdac.toml (DRC with KLayout and Magic, LVS of 380 devices and 81
-ports, capacitance extraction, its own row, and a planted layout fault that LVS catches) and on
+overrange_forward is missed at every corner, and the sampler document's overrange section shows it out of
+reach: an input at -0.3 V already puts 0.3 V on the pin's own junctions, and an input at VDD + 0.3 V takes
+its side's top node to about -0.8 V by charge conservation, where the reset switch's junction clamps it.
+The same CI run ends SIGNOFF PASS on signoff/cdac.toml (DRC with KLayout and Magic, LVS of 380 devices and
+81 ports, capacitance extraction, its own row, and a planted layout fault that LVS catches) and on
 signoff/comparator.toml (the same checks, and a planted circuit fault that comp_delay catches). On
 ciel_probe the planted logic fault is caught by logic_bench (88 failures) and the planted sampler fault by
 model_sndr (51.6 dB at ss_cold).
 
 Each of the nine calib runs (ten test words with the four-phase handshake, the charge-sharing reference
-and eight conversions on transistors) took 25.6 to 34.9 minutes of CPU on one thread in that CI run (25.85
+and eight conversions on transistors) took 24.3 to 33.6 minutes of CPU on one thread in that CI run (24.45
 at tt), about 2.5 times the earlier sampler's and drivers' 10.5, because the stacked driver PMOS and the
 trim switches' pass gates add 464 devices. calib and agree are allowed 60 minutes each. A model run, block
-simulations included, took 67 to 81 seconds, the agree run 30.4 minutes and the logic bench 24.4 seconds.
+simulations included, took 54 to 83 seconds, the agree run 22.5 minutes and the logic bench 22.6 seconds.
 The production tester reads four words on each MSB and trims from their sum, then reads every MSB again.
 The model's tester does the same with its noise, while calib reads one word, because a noiseless
 transient repeats it to within a count (the calib_words bench, outside CI, and the trim window note).

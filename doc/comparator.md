@@ -69,9 +69,9 @@ MIM to VDD filter IB at about 8 MHz, which keeps latch kicks and the diode's noi
 
 VCMT is 5/12 of VREF, from matched res_high_po units that keep the ratio across the resistor corners,
 decoupled by four 2.5 pF MIM capacitors (10 pF). A high-value string of twelve units holds the level
-between resets on about 1 uA. A low-impedance leg of twelve 2.6 kohm units (31 kohm, 7.6 kohm at VCMT)
+between resets on about 1 uA. A low-impedance leg of twelve 2.13 kohm units (25.5 kohm, 6.2 kohm at VCMT)
 is switched on while TPS or TPSL is high, so it carries the common-mode charge of every reset and tracking
-phase and draws its 38.5 uA from VREF only then. The comp bench ties TPS and TPSL to the supply, so its
+phase and draws its 47 uA from VREF only then. The comp bench ties TPS and TPSL to the supply, so its
 VCMT comes from the leg.
 
 ## Layout
@@ -231,13 +231,15 @@ latch and clock current is the charge of one decision times 5 million decisions 
 500 kS/s), and it includes the bench's own clock inverter. The same design with three diode units at
 10 uA, a tail of 28.2 uA at 27 C, read 2.95 ns and 0.249 mV at those points.
 
-In the model bench at ff_hot (`signoff sim signoff/ciel_probe.toml model --corner ff_hot --samples 0`,
-2026-12-23) the SNDR is 59.97 dB, 0.03 dB under the stretch row model_sndr_stretch (60 dB, which gates
-nothing), with the comparator's noise at 0.237 mV (0.143 LSB at the comparator) and its memory 0.7 uV.
+In the model bench at ff_hot (`signoff run` in the CI run of 130d109) the SNDR is 60.07 dB, 0.07 dB over
+the stretch row model_sndr_stretch (60 dB, which gates nothing), with the comparator's noise at
+0.237 mV (0.143 LSB at the comparator). With the 7.6 kohm VCMT leg before it, whose operating point put
+VCMT at 0.5007 V there against 0.4992 V now, the same bench read 59.97 dB, 0.03 dB under the row, with
+the comparator's memory at 0.7 uV.
 The three-unit design read 60.20 dB there with more noise (0.249 mV), so the SNDR at this level is set
 as much by where the noisy test words leave the trims as by the noise. The first landings met the stretch
 row with 60.26 dB on the typed estimate; on the simulated one their comparator reads 0.277 mV at ff_hot
-and 125 C, 16% more than now. At ss_cold (`--corner ss_cold --samples 0`) the SNDR is 60.97 dB.
+and 125 C, 16% more than now. At ss_cold the SNDR is 60.97 dB.
 
 ### Before the cut
 

@@ -44,20 +44,26 @@ code is valid like any other.
 ## Input range
 
 Each input must stay between -0.3 V and VDD + 0.3 V, driven through a source of 500 ohm or less, which is
-the impedance every bench here uses. A differential input beyond ±VREF converts to 0 or 1023. The
-reference drivers' PMOS sit in wells at VDD, two in series with their middle node grounded while off,
-so an input tracked at either limit sends no current into VREF: at most 0.012 uA averaged over the
+the impedance every bench here uses. A differential input beyond ±VREF converts to 0 or 1023, with one
+exception found so far and still open: at ff_hot, VINP alone at VDD + 0.3 V converted to 886 (make
+overrange on cf6c3b5, the overrange note), while VINN there and every single input at ss_cold and tt
+clamped. The reference drivers' PMOS sit in wells at VDD, two in series with their middle node
+grounded while off, so an input tracked at either limit sends no current into VREF: at most 0.012 uA averaged over the
 tracking phase (overrange bench, schematic sampler and drivers, every corner). While such an input is
 converted, the sampling switches on that side conduct below threshold, and up to 126 uA flows into VREF
 (69 uA out of it) at ff_hot, so the reference must be able to sink it for the length of a conversion.
 An input above VDD also takes its side's top node below ground during the conversion, by up to 0.55 V, and
-the largest junction forward bias at the limits is that figure (the project's overrange_forward row is
-open). The converter's behaviour at and after these inputs is in the overrange note (make overrange).
+an input at -0.3 V forward-biases the pin's own junctions by 0.3 V and its side's plates by up to 0.5 V
+at the end of tracking. The largest junction forward bias at the limits is 551 mV (the project's
+overrange_forward row, which asks for 300 mV, is open and out of reach by the sampler document's
+arithmetic). The converter's behaviour at and after these inputs is in the overrange note (make overrange).
 
 ## Supply current
 
-At tt and 1.8 V the analog side draws 62.2 uA, counted as the supply_analog row counts it (I(VDD) and
-I(VREF) over whole conversions, plus IBIAS once more for the generator that supplies it).
+At tt and 1.8 V the analog side draws 63.5 uA, counted as the supply_analog row counts it (I(VDD) and
+I(VREF) over whole conversions, plus IBIAS once more for the generator that supplies it). The figures
+are from calib at tt in the CI run of 130d109 (extracted array and comparator, schematic sampler,
+drivers and bias).
 
 | Part | Current | How it was found |
 |---|---|---|
@@ -65,11 +71,11 @@ I(VREF) over whole conversions, plus IBIAS once more for the generator that supp
 | IBIAS through the bias diode | 7 uA | the bench's source |
 | IBIAS again, for the generator that supplies it | 7 uA | the supply_analog row's rule |
 | Latch, clock, sampler buffers and wells, leg enable | 9.3 uA | calib, I(VDD) over the conversions less the at-rest figure |
-| VCMT: 1 uA string, and the 37.7 uA leg while TPS or TPSL is high (3 of 16 cycles) | about 8.2 uA | calib at rest, scaled by the leg's duty |
-| Reference drivers, the plates' charge | about 3.9 uA | calib, I(VREF) over the conversions less the VCMT share |
-| supply_analog | 62.2 uA | calib at tt |
+| VCMT: 1 uA string, and the 46.1 uA leg while TPS or TPSL is high (3 of 16 cycles) | about 9.6 uA | calib at rest, scaled by the leg's duty |
+| Reference drivers, the plates' charge | about 3.8 uA | calib, I(VREF) over the conversions less the VCMT share |
+| supply_analog | 63.5 uA | calib at tt |
 
-The logic adds 37.5 uA at 8 MHz (the routed netlist at the typical library), for 99.7 uA in all.
+The logic adds 37.8 uA at 8 MHz (the routed netlist at the typical library), for 101.2 uA in all.
 
 ## Test mode and trim
 
@@ -290,75 +296,79 @@ the last word's err_valid. Trims and selects are written while the tester answer
 
 ## Performance
 
-Every row of the specification, with the project's own rows on the sampler, the logic's current and VCMT,
-from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of 94472db (`bash .ci/run`,
-2026-12-23), which ended SIGNOFF PASS. The worst figure over every corner and mismatch sample that the row
-names is given, with where it occurred, and the flow's rows name the standard-cell library that gave them.
-Rows on calib take 2 mismatch samples a corner, the model's linearity rows 20.
+Every row of the specification, with the project's own rows on the sampler, the overrange, the analog and
+logic currents and VCMT, from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of 130d109
+(`bash .ci/run`, 2026-12-23), which ended SIGNOFF OPEN with overrange_forward, the one failing item, on
+the open list. The worst figure over every corner and mismatch sample that the row names is given, with
+where it occurred, and the flow's rows name the standard-cell library that gave them. Rows on calib take
+2 mismatch samples a corner, the model's linearity rows 20.
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
 | function_tt | at most 2.5 LSB | 0.4 LSB | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| function | at most 2.5 LSB | 0.8667 LSB | ff_hot | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error | at most 0.75 LSB | 0.153 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| testmode_error_stretch | at most 0.5 LSB | 0.153 LSB | tt sample 1 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| comp_delay | at most 40 ns | 2.2181 ns | ss_cold temp=-40 | met | extracted comparator |
-| comp_noise | at most 0.45 mV | 0.23227 mV | ff_hot temp=125 | met | extracted comparator |
-| model_dnl | at most 0.8 LSB | 0.5999 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| function | at most 2.5 LSB | 0.6667 LSB | ff_hot | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error | at most 0.75 LSB | 0.2133 LSB | ff_hot sample 2 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| testmode_error_stretch | at most 0.5 LSB | 0.2133 LSB | ff_hot sample 2 | met (stretch) | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| dc_code_error | at most 2.5 LSB | 0.8667 LSB | tt sample 2 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| comp_delay | at most 40 ns | 3.703 ns | ss_cold temp=-40 | met | extracted comparator |
+| comp_noise | at most 0.45 mV | 0.23794 mV | ff_hot temp=125 | met | extracted comparator |
+| model_dnl | at most 0.8 LSB | 0.5 LSB | tt sample 7 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
 | model_missing_codes | at most 0  | 0 | tt sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_inl | at most 1.5 LSB | 0.439 LSB | ff_hot sample 1 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr | at least 58 dB | 60.262 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| model_sndr_stretch | at least 60 dB | 60.262 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
-| supply_analog | at most 200 uA | 110.69 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
-| supply_logic | at most 200 uA | 37.49 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
+| model_inl | at most 1.5 LSB | 0.4322 LSB | ff_hot sample 3 | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr | at least 58 dB | 60.068 dB | ff_hot | met | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| model_sndr_stretch | at least 60 dB | 60.068 dB | ff_hot | met (stretch) | model, from block simulations of the extracted array and comparator and the schematic sampler, drivers and bias |
+| supply_analog | at most 200 uA | 63.486 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| supply_logic | at most 200 uA | 37.75 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
 | model_agreement | at most 1 LSB | 0 LSB | tt | met | model and transistors |
 | logic_bench | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | logic_reset | at most 0  | 0 | tt | met | sar_logic on the model, and a reset test, in Icarus |
 | flow_violations | at most 0  | 0 | routed layout | met | routed netlist of sar_logic |
-| flow_setup_slack | at least 0 ns | 3.29 ns | sky130_fd_sc_hd__ss_n40C_1v60 | met | routed netlist of sar_logic |
-| flow_hold_slack | at least 0 ns | 0.167 ns | sky130_fd_sc_hd__ff_100C_1v95 | met | routed netlist of sar_logic |
-| sampler_ronc_spread | at most 0.8 ns | 0.60062 ns | ss_cold | met | schematic sampler with the extracted array |
-| sampler_well_forward | at most 300 mV | 264.99 mV | ff_hot | met | schematic sampler with the extracted array |
-| logic_current | at most 40 uA | 37.49 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
-| vcmt_droop | at most 5 mV | 2.619 mV | ss_cold | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| flow_setup_slack | at least 0 ns | 3.159 ns | sky130_fd_sc_hd__ss_n40C_1v60 | met | routed netlist of sar_logic |
+| flow_hold_slack | at least 0 ns | 0.158 ns | sky130_fd_sc_hd__ff_n40C_1v95 | met | routed netlist of sar_logic |
+| sampler_ronc_spread | at most 0.8 ns | 0.61421 ns | ss_cold | met | schematic sampler with the extracted array |
+| sampler_well_forward | at most 300 mV | 297.28 mV | ff_hot | met | schematic sampler with the extracted array |
+| overrange_vref_current | at most 1 uA | 0.012171 uA | ff_hot | met | schematic sampler and drivers with the extracted array |
+| overrange_forward | at most 300 mV | 551.33 mV | tt | missed | schematic sampler and drivers with the extracted array |
+| analog_current | at most 65 uA | 63.486 uA | tt | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
+| logic_current | at most 40 uA | 37.75 uA | sky130_fd_sc_hd__tt_025C_1v80 | met | routed netlist of sar_logic |
+| vcmt_droop | at most 5 mV | 4.026 mV | ss_cold sample 1 | met | transistors: extracted array and comparator, schematic sampler, drivers and bias |
 
 Where a row is judged on transistors, the capacitor array and the comparator are their extracted
 layouts (capacitance only) and the sampler, the reference drivers and the bias block are schematics.
 The model takes its parameters from block simulations of the same netlists at the same corner and
-sample. supply_analog counts the 10 uA of IBIAS twice, once in I(VDD) and once for the generator that
-supplies it. The goal supply_current_ua, supply_analog plus supply_logic, is 148.2 uA against 200 uA.
+sample. supply_analog counts the 7 uA of IBIAS twice, once in I(VDD) and once for the generator that
+supplies it. The goal supply_current_ua, supply_analog plus supply_logic, is 101.2 uA against 200 uA.
 
 Other figures of the same run:
 
 | Figure | Value | From |
 |---|---|---|
-| Offset before trim | 7 to 9 LSB over the nine calib runs (8 at tt), 3 to 10 LSB over the 63 model runs | calib, model |
-| Offset after trim | -2 to 0 LSB over the nine calib runs (-1 at tt) | calib |
-| Trims written, model, 63 runs | MSB 5: 1 to 2, MSB 6: 2 to 5, MSB 7: 5 to 9, MSB 8: 10 to 18, MSB 9: 20 to 36; none at an end code | model |
-| What the trims leave, from the words read again, 63 runs | 0.31 LSB at worst (ff_hot sample 4), 0.22 LSB at tt | model |
-| SNDR over the 60 mismatch samples | 59.91 dB at worst (ff_hot sample 1) | model |
-| VCMT deviation with mismatch | 4.51 mV at worst (ss_cold sample 1) | calib |
-| Comparator delay, 1.2 mV after 0.9 V of the other sign | 0.82 to 2.22 ns | comp, extracted comparator |
+| Offset before trim | 6 to 9 LSB over the nine calib runs (8 at tt), 5 to 11 LSB over the 63 model runs | calib, model |
+| Offset after trim | -2 to +1 LSB over the nine calib runs (-1 at tt) | calib |
+| Trims written, model, 63 runs | MSB 5: 1 to 2, MSB 6: 2 to 4, MSB 7: 5 to 9, MSB 8: 10 to 18, MSB 9: 20 to 35; none at an end code | model |
+| What the trims leave, from the words read again, 63 runs | 0.34 LSB at worst (tt sample 14), 0.16 LSB at tt | model |
+| SNDR over the 60 mismatch samples | 59.94 dB at worst (ff_hot sample 2) | model |
+| VCMT's settled level, nine calib runs | 0.4989 to 0.5046 V (0.4997 V at tt) | calib |
+| Comparator delay, 1.2 mV after 0.9 V of the other sign | 0.81 to 3.70 ns | comp, extracted comparator |
 
 ## Curves
 
 The curves are drawn by `python3 scripts/plot_datasheet.py all doc RUN SWEEP...` from the run named
 under each.
 
-DNL and INL after trim, of the model run with the largest |DNL| (ff_hot sample 1, 0.60 LSB, model bench
+DNL and INL after trim, of the model run with the largest |DNL| (ff_hot sample 3, 0.50 LSB, model bench
 of the same sign-off run):
 
 ![DNL and INL](model_linearity.png)
 
 Output spectrum of a -0.5 dBFS sine near Nyquist, 4096 points, of the model run with the lowest SNDR
-(ff_hot without mismatch, 60.26 dB, model bench of the same sign-off run):
+(ff_hot without mismatch, 60.07 dB, model bench of the same sign-off run):
 
 ![Spectrum](model_spectrum.png)
 
 Comparator decision time against input, each decision after a 0.9 V decision of the other sign, at each
 corner's own temperature (extracted comparator, `signoff sim signoff/ciel_probe.toml comp_sweep --corner
-CORNER`, 2026-12-22):
+CORNER`, 2026-12-23, on the comparator with 42 kohm loads and a 7 uA IBIAS):
 
 ![Decision time](comp_decision.png)
 
@@ -375,7 +385,7 @@ layout/comparator.tcl) and drawn here by scripts/plot_layout.py.
 | Block | Area | Wiring capacitance extracted |
 |---|---|---|
 | cdac, both sides (LVS: 380 devices, 81 ports) | 35 165 um2 | 4057 fF |
-| comparator (LVS: 43 devices, 8 ports) | 2290 um2 | 371 fF |
+| comparator (LVS: 43 devices, 8 ports) | 2248 um2 | 372 fF |
 
 ![Capacitor array](cdac_layout.png)
 

@@ -49,6 +49,14 @@ four figures.
 | sky130_fd_sc_hd__ff_n40C_1v95 | 7.947 ns | 0.168 ns |
 | sky130_fd_sc_hd__ff_100C_1v95 | 7.927 ns | 0.167 ns |
 
+The CI runs of cf6c3b5 and 130d109, whose sar_logic, constraints and flow scripts are those of 94472db,
+both printed other figures: setup slack 3.159 ns (up_n[37], at ss_n40C_1v60), hold slack 0.158 ns
+(code[4]'s reset pin, at ff_n40C_1v95) and 37.75 uA. Per library they read 4.260, 3.159, 7.905 and
+7.936 ns of setup and 0.267, 0.203, 0.158 and 0.163 ns of hold, in the order of the table above. The
+two runs agree with each other, so the flow's result moved between the machine of the 94472db run and
+this one; which step moved it was not isolated. Every row stays met with the same margins to within
+0.13 ns and 0.3 uA.
+
 The signoff rows flow_setup_slack and flow_hold_slack are listed at the tt corner because the flow bench
 has no corners of its own. The bench prints the library of each worst slack and the slack at each of the
 four libraries as comment lines beside the figures, so a reader of the run can see which library a row

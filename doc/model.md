@@ -157,8 +157,8 @@ mean of its plates' lags weighted by their transfers, which is the lag of the ch
 levels are mirrored about 0.6 V, so both sides get the dense points.
 
 **VCMT.** The level `vcm` is the operating point of the bias block alone, with IBIAS at 7 uA and TPS
-and TPSL tied to the supply so that the low-impedance leg sets it (0.5007 V at ff_hot, 0.4993 V at ss_cold, in
-`signoff sim signoff/ciel_probe.toml model --corner CORNER --samples 0` runs of 2026-12-23). The deviation is not
+and TPSL tied to the supply so that the low-impedance leg sets it (0.4998 V at tt, 0.4993 V at ss_cold and
+0.4992 V at ff_hot, in the model bench of the CI run of 130d109). The deviation is not
 simulated. The model takes a stated step of 5 mV, the vcmt_droop row's limit, because it is a
 common-mode step and no figure of the model depends on it, and the bench's log says so.
 
@@ -228,12 +228,15 @@ with `# trim at an end code:`.
 ## Results
 
 The model bench of the sign-off run in CI (`signoff run signoff/ciel_probe.toml` on a clean clone of
-94472db, 2026-12-23, Verilator, 63 runs, four test words on each MSB with the four-phase handshake, and
-every MSB read again) met every model row: |DNL| 0.60 LSB at worst (ff_hot sample 1), |INL| 0.44 LSB
-(ff_hot sample 1), no missing code, and SNDR 60.26 dB at worst without mismatch (ff_hot) and 59.91 dB at
+130d109, 2026-12-23, Verilator, 63 runs, four test words on each MSB with the four-phase handshake, and
+every MSB read again) met every model row: |DNL| 0.50 LSB at worst (tt sample 7), |INL| 0.43 LSB
+(ff_hot sample 3), no missing code, and SNDR 60.07 dB at worst without mismatch (ff_hot) and 59.94 dB at
 worst over the 60 mismatch samples. No trim landed on an end code, and the words read again left at most
-0.31 LSB (ff_hot sample 4). A run took 30 to 50 s of CPU. The same run applied
-tests/faults/sampler_body_delay_tap.patch to a copy and read 51.7 dB at ss_cold. The sign-off run of
+0.34 LSB (tt sample 14). A run took 54 to 83 s of CPU. The same run applied
+tests/faults/sampler_body_delay_tap.patch to a copy and read 51.6 dB at ss_cold. That run has the
+comparator at a 7 uA IBIAS with the simulated latch noise, the stacked drivers and the 6.2 kohm VCMT
+leg. The sign-off run of 94472db, with the earlier comparator, drivers and VCMT divider and the typed
+latch noise, gave |DNL| 0.60 LSB, |INL| 0.44 LSB and 60.26 dB (ff_hot). The sign-off run of
 2026-12-22, with the same netlists and the logic before its handshake and clock gating, gave |DNL| 0.55
 LSB (ff_hot sample 1), |INL| 0.44 LSB (ss_cold sample 11) and 60.31 dB. The tester's sequence has more
 words now, which moves every conversion to another place in the model's seeded noise; that this, and not

@@ -23,3 +23,4 @@ cause and fix.
 | calib and agree timed out at their 30 minutes under a loaded machine, after the overrange changes | The stacked driver PMOS and the trim switches' pass gates add 464 devices, and the first 6 us of calib's converter deck at tt took 117 s against 47 s with the earlier sampler and drivers (94 s with the new sampler alone), so a calib run takes about 26 minutes of CPU | The two benches allow 60 minutes. A cheaper trim switch drive is the lever if the run time must come back |
 | With the 42 kohm comparator extracted, VCMT at each DC conversion's sampling instant moved with the differential input, -1.7, +2.0, -3.0 and +3.4 mV at tt for inputs of ±0.66 V and ±1.1 V, where every other combination read within 0.3 mV | Not isolated. Scratch copies of calib's converter deck at tt, cut at 54.7 us and run with the comparator's schematic (42 kohm), its schematic with 24 kohm loads, or the earlier 24 kohm extraction, each with the switched VCMT leg, left VCMT within 0.3 mV at every DC sample, and the two extractions differ only in the loads | Open. vcmt_droop is met at every corner without mismatch (3.44 mV at tt is the worst), and the movement is common mode, so no code moves |
 | On the mismatch samples calib's vcmt_dev_mv read up to 9.05 mV (ss_cold sample 1), where every nominal run read 3.45 mV or less | The settled level came from the charge-sharing deck, which holds the array, sampler, comparator and bias block without the drivers. ngspice draws each device's mismatch in the order of the netlist, so under mismatch that deck's bias block was another part, whose VCMT sat up to 6.6 mV from the converter's (0.49722 against 0.50384 V at tt sample 2). At the nominal runs the two levels agree within 0.04 mV | The settled level is read in the converter's own deck, at the end of the boot's tracking with the leg on, extrapolated from three points half a cycle apart because VCMT is still 0.1 to 0.6 mV from it there. On the waveforms of the same runs that gave 5.16 mV at worst (ss_cold sample 1, at the -1.1 V conversion) |
+| With the settled level read from the converter's own deck, vcmt_droop read 5.16 mV on ss_cold sample 1, over its 5 mV, at the -1.1 V conversion | A kick on VCMT at the start of tracking decays through the leg's 7.6 kohm and about 23 pF (175 ns at tt, 208 ns at ss_cold), so about a fifth of it is left when TPS falls 312 ns later. At the DC conversions the kick moves with the differential input, for a cause not isolated (the row above on the 42 kohm comparator) | The leg's units went from 2.6 to 2.13 kohm (6.2 kohm at VCMT) and its switches from 4 and 5.6 um to 4.9 and 6.86 um. `signoff sim signoff/ciel_probe.toml calib` at tt and ss_cold then read 4.03 mV at worst (ss_cold sample 1) and 2.48 mV at tt, and analog_current 63.49 uA at tt against 62.18 |

@@ -61,8 +61,9 @@ that conversion samples.
 ## VCMT source
 
 The plan's VCMT divider of 73 kohm with 10 pF took about 0.7 us to recover from a word's reset. The divider
-is now 7.6 kohm from VREF (res_high_po, 38 uA), with the same 10 pF. The extra current is about 33 uA of the
-converter's supply.
+became 7.6 kohm from VREF (res_high_po, 38 uA), with the same 10 pF, which cost about 33 uA of the
+converter's supply. It is now a 1 uA string with a 6.2 kohm leg that is on only while TPS or TPSL is high,
+about 10 uA on average.
 
 ## Sampler wells and the drivers of small elements
 

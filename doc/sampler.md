@@ -166,7 +166,7 @@ disabled R9_5 fell to 0.31 V below ground when the drivers took the plates after
 
 The sampler bench runs the sampler with the cdac and the reference drivers as its loads, a 500 ohm
 source on each input and VCMT from 0.5 V through 73 kohm with 10 pF. That source is softer than the
-bias block's leg (7.6 kohm while TPS or TPSL is high), so the reset errors here are an upper bound.
+bias block's leg (6.2 kohm while TPS or TPSL is high), so the reset errors here are an upper bound.
 The logic signals come through 200 ohm with 0.3 ns edges. The transient starts from the last
 conversion's plates, with the LSB nodes 0.15 V off VCMT, tracks at VINP = 0.9 V and VINN = 0.3 V,
 and then switches the drivers to the first trial code. Reset errors are read 0.15 ns before TPS

@@ -80,6 +80,15 @@ Its biases came from the charge-sharing reference before its slots were lengthen
 doubles that error for the next, so MSB 9's bias read 0.6u high at tt and 1.3u high at ss_cold. With
 80 ns slots T reads within 0.2% of B0 at every corner, and the biases above are the corrected ones.
 
+The window above is that of the 2026-12-22 run. The CI run of 130d109, with the stacked drivers, the
+trim switches that follow SMPH and SMPL and the 7 uA comparator, has nearly the same biases (`--biases`
+on its folder moves none by more than 0.04u) but a larger test error, 0.2133 LSB at ff_hot sample 2,
+against 0.153 LSB. With those inputs in a copy of the script the margins below fall to 0.14u (MSB 5),
+0.16u (MSB 6), 0.13u (MSB 7), -0.01u (MSB 8) and -0.54u (MSB 9), and MSB 8 keeps 0.43u above. Two
+margins are below zero, so the window does not hold for that run's worst test error taken at every MSB
+with the same sign. Why the test error at ff_hot sample 2 grew was not looked into. It is on
+signoff/pending, and the window is redone with the redrawn array.
+
 ## Test error of a sum of words
 
 The test error in the table is that of single noiseless words, 0.153 LSB at worst. It holds the
