@@ -396,7 +396,7 @@ README's results table.
      - A change of the trim shadow restarts eight cycles of tracking, as a reset does. A 1 uA string holds
        VCMT, and a 6.2 kohm leg switched at its tap by two NMOS is on while TPS or TPSL is high. The
        overshoot and trim-load runs are in doc/notes_overrange.md.
-     - The logic bench's trims run, vcmt_droop, make overrange. Status: vcmt_droop met at every corner and mismatch sample, 4.03 mV at worst (ss_cold sample 1, at the -1.1 V conversion), after the leg went from 7.6 to 6.2 kohm, because that sample read 5.16 mV with 7.6 kohm once calib took the settled level from its own converter deck. With the 42 kohm comparator extracted, VCMT at each DC conversion's sampling instant still moves with the differential input; the cause is not isolated (converter notes). make overrange passes every case at ss_cold and tt; at ff_hot VINP at VDD + 0.3 V converts to 886 instead of 1023 (overrange note).
+     - The logic bench's trims run, vcmt_droop, make overrange. Status: vcmt_droop met at every corner and mismatch sample, 4.03 mV at worst (ss_cold sample 1, at the -1.1 V conversion), after the leg went from 7.6 to 6.2 kohm, because that sample read 5.16 mV with 7.6 kohm once calib took the settled level from its own converter deck. With the 42 kohm comparator extracted, VCMT at each DC conversion's sampling instant still moves with the differential input; the cause is not isolated (converter notes). make overrange passes every case at ss_cold and tt (ss_cold again on 130d109 with the 6.2 kohm leg); at ff_hot VINP at VDD + 0.3 V converts to 886 instead of 1023 (overrange note).
    * - DR37
      - With a two-clock low rule a tester polling busy took MSB k-1's word as MSB k's first.
      - a stale word read as a new one

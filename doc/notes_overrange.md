@@ -74,10 +74,10 @@ conversion itself:
 ## Results
 
 The runs below were made on 2026-12-23 on revision cf6c3b5, where the reference drivers' PMOS sit in wells
-at VDD, two in series, and every trim switch follows SMPH and SMPL. Its VCMT leg is 7.6 kohm; the 6.2 kohm
-leg came after these runs, and they were not repeated with it. The stronger leg only shortens VCMT's
-recovery, so the landings below are not expected to get worse. The commands were those of `make
-overrange`, by hand for tt and ff_hot:
+at VDD, two in series, and every trim switch follows SMPH and SMPL. Its VCMT leg is 7.6 kohm. The 6.2 kohm
+leg came after these runs, and ss_cold, the corner with the largest VCMT kicks, was run again with it on
+130d109 (the last table); tt and ff_hot were not. The commands were those of `make overrange`, by hand
+for tt and ff_hot:
 
 ```
 signoff sim signoff/ciel_probe.toml calib --corner CORNER --samples 0 --out build/overrange/CORNER/calib
@@ -146,6 +146,27 @@ both runs, with VREF in at -41.23 uA and the top plates between 0.17 and 0.78 V.
 | both at -0.3 V | 512 (ideal 511) | 511, 792, 229 | -36.15 | -28.7, +25.0, +1.4, +1.5 | +0.46 to +1.45 | pass |
 | trims loaded after reset |  | 511, 792, 229 | -41.23 | +0.0, -0.9, +1.3 | +0.20 to +0.77 | pass |
 
+### ss_cold on 130d109, with the 6.2 kohm leg
+
+`make overrange OVERRANGE_CORNERS=ss_cold` on 130d109. Calib wrote the same trims as on cf6c3b5. The clean
+codes were 511, 793 and 229 in both runs, with VREF in at -41.87 uA (the leg now draws more while it is
+on) and the top plates between -0.02 and 0.75 V. The two transients took 31.8 and 30.6 minutes. Every case
+passes, with the same codes as on cf6c3b5 but for both inputs at VDD + 0.3 V (372 against 374) and VINN at
+-0.3 V (893 against 894), and VCMT about 20% closer to its level at the sample after a kick.
+
+| Case | Overrange code | Codes after | VREF in (uA) | VCMT (mV) | Top plates (V) | Result |
+|---|---|---|---|---|---|---|
+| differential +1.3 V | clamps to 1023 | 511, 793, 229 | -41.86 | +0.2, -0.2, -0.1, -0.1 | -0.11 to +1.00 | pass |
+| differential -1.3 V | clamps to 0 | 511, 793, 229 | -41.87 | -0.2, -0.1, -0.1, -0.1 | -0.14 to +1.00 | pass |
+| VINP at VDD + 0.3 V | clamps to 1023 | 511, 793, 229 | -36.39 | +33.9, -26.4, -4.3, -0.7 | -0.58 to +0.57 | pass |
+| VINP at -0.3 V | 125 (ideal 127) | 511, 793, 229 | -38.79 | -22.0, +18.4, +2.9, +0.4 | +0.20 to +1.20 | pass |
+| VINN steps to VDD + 0.3 V during a conversion | clamps to 0; 229 while it steps in | 511, 793, 229 | -36.37 | -0.1, +32.9, -26.4, -4.3, -0.7 | -0.61 to +0.57 | pass |
+| VINN at VDD + 0.3 V | clamps to 0 | 511, 793, 229 | -36.37 | +32.8, -26.4, -4.3, -0.7 | -0.61 to +0.57 | pass |
+| VINN at -0.3 V | 893 (ideal 895) | 511, 793, 229 | -38.82 | -21.8, +18.3, +2.9, +0.4 | +0.14 to +1.20 | pass |
+| both at VDD + 0.3 V | 372 (ideal 511) | 511, 793, 229 | -29.43 | +70.9, -50.5, -8.1, -1.4 | -0.79 to +0.57 | pass |
+| both at -0.3 V | 341 (ideal 511) | 511, 793, 229 | -35.45 | -43.7, +37.5, +6.0, +0.9 | +0.45 to +1.43 | pass |
+| trims loaded after reset |  | 511, 793, 229 | -41.87 | +0.2, -0.0, -0.1 | -0.02 to +0.73 | pass |
+
 ## What the runs show
 
 Every in-range conversion after an overrange one landed on exactly its clean code, at all three
@@ -160,7 +181,8 @@ input) and 314 uA (both) into VREF at tt, and 670 and 1380 uA at ff_hot.
 
 VCMT takes the largest kick when one input sits above VDD or both do. After VINP alone at VDD + 0.3 V it
 stands 33 mV low at the next sampling instant at ss_cold (28 mV at tt, 19 mV at ff_hot) and 7 mV low at
-the one after, and after both inputs there it stands 64 mV low at ss_cold. That is well beyond the 5 mV
+the one after, and after both inputs there it stands 64 mV low at ss_cold. The 6.2 kohm leg brings those
+to 26, 4 and 51 mV at ss_cold. That is well beyond the 5 mV
 that the vcmt_droop row allows in normal conversions, yet no code moves, because VCMT is common to both
 sides.
 
