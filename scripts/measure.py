@@ -267,7 +267,7 @@ def settled_level(times, values, instant, step):
     """Final value of an exponential approach, from three points a step apart ending at the instant.
 
     Aitken's extrapolation: with v0, v1 and v2 at instant - 2 step, instant - step and instant, the
-    level is v2 - (v2 - v1)**2 / ((v2 - v1) - (v1 - v0)). It is exact for one time constant.
+    level is v2 - (v2 - v1)**2 / ((v2 - v1) - (v1 - v0)). It is exact for a single exponential.
     """
     v0, v1, v2 = (value_at(times, values, instant - k * step) for k in (2, 1, 0))
     late, early = v2 - v1, v1 - v0

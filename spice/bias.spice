@@ -32,7 +32,7 @@ XRW12 W11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110
 * A test word starts from an abandoned conversion, and its first reset draws up to 2 pC of common-mode
 * charge onto VCMT, which then also carries the array. The leg's 6.2 kohm recovers it over a word's
 * eight-cycle reset and a conversion's tracking (a time constant of about 145 ns with the array and the
-* decoupling), and draws 47 uA from VREF only while it is on.
+* decoupling), and draws 46 uA from VREF only while it is on.
 * The switches sit at the tap, so that the off leg's ends rest at VREF and ground and give VCMT no
 * charge. Both are NMOS with their sources near VCMT, so their resistances track over the corners and
 * their 5 to 7 width ratio keeps the leg's ratio.
