@@ -48,8 +48,8 @@ the integration nodes' capacitance from the extracted layout, where the first la
 
 Figures from `signoff run signoff/ciel_probe.toml` in CI on a clean clone of 130d109 (`bash .ci/run` with
 an empty HOME, 2026-12-23); the commits after it change only the documentation, comments in three bench
-decks and the open list's own rows. The whole CI run took 64 minutes of wall time on 8 cores, with one
-`make overrange` run sharing the machine for part of it. `signoff run` ended SIGNOFF OPEN on ciel_probe,
+decks and the bias block, a docstring and the open list's own rows. The whole CI run took 64 minutes of
+wall time on 8 cores, with one `make overrange` run sharing the machine for part of it. `signoff run` ended SIGNOFF OPEN on ciel_probe,
 whose one failing item, overrange_forward, is on the open list, and SIGNOFF PASS on the other two
 configurations. The worst case of every corner and sample that the row names is given, with where it
 occurred and what was simulated. signoff labels every row "met on the schematic" because the sampler, the
